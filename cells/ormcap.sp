@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------
+* ormcap.sp  anti-aliasing filter and SAR driver channel
+* ----------------------------------------------------------------
+
+.subckt ormcap in out vcm iref trim3 trim2 trim1 trim0 vdda vssa
+
+* ---- first section: RF into 80 pF --------------------------------
+xrf1_1 in    rf1_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf1_2 rf1_1 rf1_2 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf1_3 rf1_2 rf1_3 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf1_4 rf1_3 n1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+* 4 pF at the middle of RF holds n1 down where the multiplier's k(s)
+* has fallen, which it alone cannot do at 5 MHz
+xcf1a rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1b rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcm1 n1 vcm trim3 trim2 trim1 trim0 ib_in1 ib_out1 vdda vssa cmult
+
+* ---- buffer between the sections ---------------------------------
+xbuf n1 b1 ib_buf vdda vssa ota_buf
+
+* ---- second section ----------------------------------------------
+xrf2_1 b1    rf2_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf2_2 rf2_1 rf2_2 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf2_3 rf2_2 rf2_3 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrf2_4 rf2_3 n2    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xcf2a rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2b rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcm2 n2 vcm trim3 trim2 trim1 trim0 ib_in2 ib_out2 vdda vssa cmult
+
+* ---- driver ------------------------------------------------------
+xdrv n2 out ib_drv vdda vssa adc_drv
+
+* ---- bias --------------------------------------------------------
+xbias iref ib_buf ib_drv ib_in1 ib_out1 ib_in2 ib_out2 vdda vssa bias_tree
+
+* ---- estimated wire loads ----------------------------------------
+cw_n1  n1  vssa 100f
+cw_b1  b1  vssa 100f
+cw_n2  n2  vssa 100f
+cw_out out vssa 200f
+cw_vcm vcm vssa 300f
+
+.ends ormcap

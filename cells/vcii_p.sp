@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------
+* vcii_p.sp  VCII+ conveyor for the multiplier input
+* ----------------------------------------------------------------
+
+.subckt vcii_p_core y ys x z zs vcm ib vdda vssa
+
+* ================================================================
+* Bias
+* ================================================================
+* 5 uA reference diode, 1.0 V at tt and 1.1 V at ss_cold
+xmb    ib   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+* Y amplifier tail, 10 uA
+xmt1   ts   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
+* gate buffer sink, 10 uA
+xmt2   g    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
+* Z buffer tail, 5 uA
+xmt3   tz   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+* Z output sink, 15 uA for 12 uA peaks into R2
+xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6  as=6  pd=25 ps=25
+
+* ================================================================
+* Y amplifier
+* ================================================================
+* Pair bulks sit on the tail (isolated p-well) for headroom at ss_cold.
+* 80 um2 each keeps the pair's flicker near 30 nV/rtHz at 100 kHz.
+xm1    a    vcm  ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xm2    dy   ys   ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+
+* dominant pole at a (0.24 pF), lead zero near 50 MHz (13 kOhm)
+xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xra    ca   vssa vssa sky130_fd_pr__res_high_po w=1 l=40
+
+* ================================================================
+* Gate buffer
+* ================================================================
+* The follower drives the 0.26 pF gate line of the mirror, so that pole
+* sits near 100 MHz. Its bulk is tied to g (isolated p-well) to keep a
+* above g by only one threshold at 3.0 V.
+xm5    vdda a    g    g    sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+
+* ================================================================
+* Y to X mirror
+* ================================================================
+* The push-pull pairs share one gate line, and no bias sets their rest
+* current. It settles where the degenerated PMOS and NMOS currents are
+* equal (0.46 uA at tt, 0.24 uA at ss_cold, 0.71 uA at ff_hot), so the
+* path is class AB. W/L of 10 keeps them near weak inversion for gm.
+xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* 1.2 MOhm, 0.55 V at rest: the ratio is set by these resistors in band
+xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+
+* 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
+* and carries the large peaks of out-of-band tones
+xcpy   vdda spy  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcny   sny  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcpx   vdda spx  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcnx   snx  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ================================================================
+* Z buffer
+* ================================================================
+* two-stage Miller, NMOS pair in an isolated p-well for X down to 1.2 V
+xm6    b    x    tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm7    dz   zs   tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm8    dz   dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+* six times the load density, so 15 uA at no systematic offset
+xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
+
+* Miller 0.29 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
+xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrz    cz   z    vssa sky130_fd_pr__res_high_po w=1 l=30
+
+.ends vcii_p_core
+
+* ================================================================
+* Closed cell
+* ================================================================
+* The core brings the Y sense (ys) and the Z feedback (zs) out on pins
+* of their own, so that a testbench can open each loop with a probe.
+.subckt vcii_p y x z vcm ib vdda vssa
+xcore  y    y    x    z    z    vcm  ib   vdda vssa vcii_p_core
+.ends vcii_p

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------
+# tests/test_noise.py  noise integration
+# ----------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import noise
+
+FREQ = np.geomspace(1, 1e6, 241)
+
+
+def test_white_density():
+    density = np.full_like(FREQ, 10e-9)
+    expected = 10e-9 * np.sqrt(100e3 - 10)
+    assert noise.integrated_rms(FREQ, density, 10, 100e3) == pytest.approx(expected, rel=2e-3)
+
+
+def test_single_pole_density():
+    corner = 20e3
+    density = 50e-9 / np.sqrt(1 + (FREQ / corner) ** 2)
+    power = (50e-9) ** 2 * corner * (np.arctan(100e3 / corner) - np.arctan(10 / corner))
+    assert noise.integrated_rms(FREQ, density, 10, 100e3) == pytest.approx(np.sqrt(power), rel=5e-3)
+
+
+def test_flicker_density():
+    density = 1e-6 / np.sqrt(FREQ)
+    expected = 1e-6 * np.sqrt(np.log(100e3 / 10))
+    assert noise.integrated_rms(FREQ, density, 10, 100e3) == pytest.approx(expected, rel=5e-3)
+
+
+def test_band_outside_sweep_fails():
+    with pytest.raises(noise.MeasureError):
+        noise.integrated_rms(FREQ[60:], np.full(len(FREQ) - 60, 1e-9), 10, 100e3)

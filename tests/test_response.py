@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------
+# tests/test_response.py  corner, attenuation and phase margin
+# ----------------------------------------------------------------
+import numpy as np
+import pytest
+
+from meas import response
+
+
+def two_pole(freq, first_hz, second_hz, gain=1.0):
+    return gain / ((1 + 1j * freq / first_hz) * (1 + 1j * freq / second_hz))
+
+
+def exact_corner(a, b):
+    # (1 + x^2/a^2)(1 + x^2/b^2) = 2, solved for x^2
+    p = 1 / a**2 + 1 / b**2
+    q = 1 / (a**2 * b**2)
+    return np.sqrt((-p + np.sqrt(p**2 + 4 * q)) / (2 * q))
+
+
+FREQ = np.geomspace(10, 10e6, 601)
+
+
+@pytest.mark.parametrize("first, second", [(12e3, 70e3), (70e3, 12e3)])
+def test_corner_of_unequal_poles(first, second):
+    found = response.corner_hz(FREQ, two_pole(FREQ, first, second))
+    assert found == pytest.approx(exact_corner(12e3, 70e3), rel=2e-3)
+
+
+def test_corner_of_equal_poles():
+    found = response.corner_hz(FREQ, two_pole(FREQ, 31.1e3, 31.1e3, gain=0.97))
+    assert found == pytest.approx(31.1e3 * np.sqrt(np.sqrt(2) - 1), rel=2e-3)
+
+
+def test_corner_outside_sweep_fails():
+    with pytest.raises(response.MeasureError):
+        response.corner_hz(FREQ[:100], two_pole(FREQ[:100], 1e6, 2e6))
+
+
+def test_attenuation_at_500k():
+    h = two_pole(FREQ, 31.1e3, 31.1e3)
+    expected = 10 * np.log10((1 + (500e3 / 31.1e3) ** 2) ** 2)
+    assert response.attenuation_db(FREQ, h, 500e3, 10) == pytest.approx(expected, abs=0.05)
+    assert response.gain_db(FREQ, 2 * h, 10) == pytest.approx(6.02, abs=0.01)
+
+
+def test_phase_margin_of_two_pole_loop():
+    gain, first, second = 1000.0, 1e3, 2e6
+    loop = two_pole(FREQ, first, second, gain)
+    crossing = exact_unity(gain, first, second)
+    expected = 180 - np.degrees(np.arctan(crossing / first) + np.arctan(crossing / second))
+    margin, where = response.phase_margin_deg(FREQ, loop)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert where == pytest.approx(crossing, rel=0.01)
+
+
+def test_phase_margin_takes_worst_crossing():
+    # a band-pass loop crosses twice; the upper crossing has the smaller margin
+    s = 2j * np.pi * FREQ
+    loop = 20 * (s / 2e4) / (1 + s / 2e4) / (1 + s / 1e6) / (1 + s / 4e7) ** 2
+    margins = response.phase_margins(FREQ, loop)
+    assert len(margins) == 2
+    assert response.phase_margin_deg(FREQ, loop) == min(margins)
+    assert min(margins)[1] > 1e6
+
+
+def exact_unity(gain, first, second):
+    # |T| = 1: (1 + x^2/a^2)(1 + x^2/b^2) = gain^2
+    p = 1 / first**2 + 1 / second**2
+    q = 1 / (first**2 * second**2)
+    return np.sqrt((-p + np.sqrt(p**2 + 4 * q * (gain**2 - 1))) / (2 * q))
