@@ -34,7 +34,10 @@ xr2_3 r2_2 r2_3 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr2_4 r2_3 r2_4 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr2_5 r2_4 yout vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 
-* ---- R3, 32 fixed units from N ------------------------------------
+* ---- R3, 28 fixed units from N ------------------------------------
+* R3 = 28 + 2 code units, k = 5.6 to 11.6. The fixed part was set from
+* the loaded trim search, so that ss reaches 20 kHz near code 0 and ff
+* near code 13 with a code in hand at both ends.
 xr3_01 nn    r3_01 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr3_02 r3_01 r3_02 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr3_03 r3_02 r3_03 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
@@ -62,11 +65,7 @@ xr3_24 r3_23 r3_24 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr3_25 r3_24 r3_25 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr3_26 r3_25 r3_26 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr3_27 r3_26 r3_27 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
-xr3_28 r3_27 r3_28 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
-xr3_29 r3_28 r3_29 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
-xr3_30 r3_29 r3_30 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
-xr3_31 r3_30 r3_31 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
-xr3_32 r3_31 s3    vssa sky130_fd_pr__res_high_po_0p69 l=20.12
+xr3_28 r3_27 s3    vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 
 * ---- R3 trim segments: 16, 8, 4 and 2 units ----------------------
 xt3_01 s3    t3_01 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
