@@ -9,6 +9,10 @@ ch_tran  sampled 1 kHz tone through the channel
 .include cells/ormcap.sp
 .param code=5
 
+* the held sample floats on cs, so the default 1e-3 relative tolerance
+* (1.7 mV there) would leave numerical steps as large as the harmonics
+.option reltol=1e-4
+
 * ---- supplies and references -------------------------------------
 vdd   vdda 0 {vdd}
 vdds  vdds 0 {vdd}

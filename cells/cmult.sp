@@ -34,6 +34,9 @@ xr2_3 r2_2 r2_3 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr2_4 r2_3 r2_4 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xr2_5 r2_4 yout vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 
+* lead across R2, at most CN / 2
+xc2 z yout sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
 * ---- R3, 28 fixed units from N ------------------------------------
 * R3 = 28 + 2 code units, k = 5.6 to 11.6. The fixed part was set from
 * the loaded trim search, so that ss reaches 20 kHz near code 0 and ff
