@@ -118,6 +118,8 @@ meas ac a_in  find alpha_im at=1e4
 meas ac a_out find alpha_om at=1e4
 meas ac bz    find beta_m   at=1e4
 meas ac zy5   find zy_in    at=5e6
+* the multiplier loop crosses over at 1.7 to 3.1 MHz over the corners
+meas ac zy3   find zy_in    at=3e6
 let a_in_half  = a_in  / sqrt(2)
 let a_out_half = a_out / sqrt(2)
 meas ac f_in  when alpha_im=a_in_half  fall=1
@@ -135,6 +137,8 @@ echo "bw_in_mhz = $&bw_in"
 echo "bw_out_mhz = $&bw_out"
 echo "beta_z = $&bz"
 echo "zy_kohm = $&zy_kohm"
+let zy_xover_kohm = zy3 / 1e3
+echo "zy_xover_kohm = $&zy_xover_kohm"
 
 * ================================================================
 * Loop gains
