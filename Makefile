@@ -5,7 +5,7 @@ VENV    := build/venv
 CONFIG  := signoff/ormcap.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test channel signoff pending lock clean
+.PHONY: setup test channel signoff design pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -27,6 +27,16 @@ channel: setup
 # ---- whole sign-off -----------------------------------------------
 signoff: setup
 	signoff run $(CONFIG)
+
+# ---- benches without rows, every corner, one at a time ----------
+DESIGN_BENCHES := vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick
+CORNERS        := tt ss_cold ss_hot ff_cold ff_hot
+
+design: setup
+	@mkdir -p build
+	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner | head -1; \
+	done; done | tee build/design.txt
 
 pending:
 	@cat signoff/pending

@@ -46,7 +46,49 @@ The blocks are listed in the following table, one subcircuit a file under cells/
 
 ## 4 Results
 
-RESULTS
+All figures below are from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet, and the model is not built. Run S1 is the sign-off run of `bash .ci/run` on a clean clone of commit d3d6906 (`signoff run signoff/ormcap.toml`, five corners). Run D1 is `signoff sim` of the benches without rows, one bench at one corner, on the same cells (what `make design` runs).
+
+The rows of the specification and the project's own rows are listed in the following table, each with its worst value over the five corners.
+
+| Row | Limit | Worst | Where | Best | Run |
+|---|---|---|---|---|---|
+| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.026 dB | tt | | S1 |
+| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.061 dB | ss_hot | 0.011 dB | S1 |
+| -3 dB corner after trim (f3db) | 18 to 22 kHz | 18.98 kHz | ss_hot | 20.43 kHz | S1 |
+| DC gain | -0.3 to 0.3 dB | -0.052 dB | ff_hot | -0.038 dB | S1 |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.8 uV | ff_hot | 51.9 uV | S1 |
+| Attenuation at 500 kHz | at least 40 dB | 41.4 dB | ss_hot | 42.6 dB | S1 |
+| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.9 dBc | ss_hot | -73.4 dBc | S1 |
+| Driver settling, 1 V step to 200 uV | at most 250 ns | 70.0 ns | ss_hot | 54.1 ns | S1 |
+| Power at tt, 3.3 V | at most 4.0 mW | 2.47 mW | tt | | S1 |
+| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.47 % | tt | | S1 |
+| Phase margin, ota_buf | at least 45 deg | 72.6 deg | ff_hot | 89.2 deg | S1 |
+| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 55.4 deg | ff_cold | 61.7 deg | S1 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 50.4 deg | ff_cold | 67.5 deg | S1 |
+| Phase margin, multiplier at n1 and n2, codes 0 and 15 | at least 45 deg | 47.7 deg | ff_hot | 62.5 deg | S1 |
+| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 47.8 us | ss_hot | 28.4 us | S1 |
+| Output noise, stretch | at most 60 uV | 73.8 uV (unmet) | ff_hot | 51.9 uV | S1 |
+| Attenuation at 1 MHz (own row) | at least 40 dB | 42.1 dB | ss_hot | 44.6 dB | S1 |
+| Attenuation at 5 MHz (own row) | at least 40 dB | 41.8 dB | ff_hot | 55.4 dB | S1 |
+| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 7.79 | ff_hot | 9.87 | S1 |
+| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0 mV | all | | S1 |
+| DC shift at n, 0.5 V at 1 or 5 MHz (own row) | at most 5 mV | 40.4 mV (unmet) | ss_hot | 0.86 mV | S1 |
+
+The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item.
+
+The trim search of run S1 chose code 5 at tt, code 1 at ss and code 13 at ff. Block figures from run D1 are listed in the following table.
+
+| Figure | tt | Worst corner |
+|---|---|---|
+| xin alpha at 10 kHz, bandwidth | 0.998, 39 MHz | 29.6 MHz (ss_hot) |
+| xout alpha at 10 kHz, bandwidth | -0.989, 31 MHz | 22.9 MHz (ss_hot) |
+| xin Z buffer beta at 10 kHz | 0.9994 | 0.9990 (ss_hot) |
+| xin Y port at 5 MHz | 8.7 kOhm | 16.4 kOhm (ss_hot) |
+| ota_buf noise, 10 Hz to 100 kHz | 6.2 uV | 7.1 uV (ff_hot) |
+| adc_drv noise, 10 Hz to 100 kHz | 5.9 uV | 6.6 uV (ff_hot) |
+| Sampler on-resistance, 1.2 to 2.2 V | 119 Ohm | 197 Ohm (ss_hot) |
+| Bias tree output error, 0.5 to 1.8 V | 0.03 % | 0.20 % (ff_cold) |
+| Multiplier kick at code 15, rebound | 31 % | 42 % (ff_hot) |
 
 ## 5 Usage
 
@@ -57,7 +99,7 @@ On a fresh machine with ngspice, the SKY130 PDK and `signoff`, two commands do t
     make channel    # set-up, then the channel at typical: trim search, response, noise and the sampled tone
     make test       # set-up, then the tests of the measurement code
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all three and prints signoff/pending.
+`make signoff` runs the whole sign-off, and `.ci/run` does all three and prints signoff/pending. `signoff run` simulates only the benches that a row judges; `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick) at every corner and leaves their figures in build/design.txt.
 
 ## 6 Layout of the repository
 
