@@ -32,11 +32,12 @@ signoff: setup
 DESIGN_BENCHES := vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick
 CORNERS        := tt ss_cold ss_hot ff_cold ff_hot
 
+# A run that fails is kept in the record and fails the target.
 design: setup
-	@mkdir -p build
-	@for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner | head -1; \
-	done; done | tee build/design.txt
+	@mkdir -p build && : > build/design.txt
+	@status=0; for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner >> build/design.txt 2>&1 || status=1; \
+	done; done; cat build/design.txt; exit $$status
 
 pending:
 	@cat signoff/pending

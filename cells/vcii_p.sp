@@ -28,7 +28,7 @@ xm2    dy   ys   ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 
-* dominant pole at a (0.24 pF), lead zero near 50 MHz (13 kOhm)
+* dominant pole at a (0.35 pF), lead zero near 35 MHz (13 kOhm)
 xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xra    ca   vssa vssa sky130_fd_pr__res_high_po w=1 l=40
 
@@ -76,7 +76,7 @@ xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=
 * six times the load density, so 15 uA at no systematic offset
 xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
 
-* Miller 0.29 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
+* Miller 0.40 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=1 l=30
 

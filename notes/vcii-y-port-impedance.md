@@ -19,3 +19,7 @@ The following table lists what was run in vcii_loop at tt.
 | Y amplifier pair 80 um2 for noise | 6.4 | 53 (from 63) |
 
 Doubling the follower current moved the margin by only 4 degrees, so the gate line is not the only limit. The options not yet tried are a flipped-voltage-follower shunt loop at Y whose fast inner node is buffered onto the gate line, and smaller Y pair devices to lower the gate line capacitance. The second trades against matching only weakly, because the in-band ratio of the degenerated pair is set by its resistors.
+
+## 4. Later figures
+
+The Y amplifier's dominant capacitor was raised later to hold the loop margins at ff_cold (notes/vcii-z-buffer-flicker.md). With it, vcii_loop gives 8.7 kOhm at tt and 4.4 to 16.4 kOhm over the five corners at 5 MHz (README, run D1). The item stays in signoff/pending.
