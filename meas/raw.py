@@ -132,6 +132,11 @@ def _ascii_values(blob, pos, npoints, nvars, complex_data, path):
                     data[point, var] = float(token)
             except ValueError:
                 raise RawError(f"{path}: garbled value {token!r} at point {point}")
+    # ngspice closes every value line and then the plot with a blank
+    # line, so a file cut inside its last value (4.836e-0 for 4.836e-07)
+    # is caught by the missing ends
+    if index >= len(lines) - 1 or lines[index].strip() != "":
+        raise RawError(f"{path}: ASCII data of the last point is not closed by a blank line")
     consumed = sum(len(line) + 1 for line in lines[:index])
     return data, pos + consumed
 

@@ -8,33 +8,59 @@ class MeasureError(ValueError):
     pass
 
 
+def finite(name, *arrays):
+    """Refuse a NaN or infinity anywhere in the arrays."""
+    for array in arrays:
+        if not np.all(np.isfinite(np.asarray(array))):
+            raise MeasureError(f"{name}: input holds a NaN or infinity")
+
+
 def _magnitude_db(response):
-    return 20 * np.log10(np.abs(np.asarray(response)))
+    magnitude = np.abs(np.asarray(response))
+    if np.any(magnitude == 0):
+        raise MeasureError("response is exactly zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def _sweep(freq, response):
+    freq = np.asarray(freq, dtype=float)
+    finite("sweep", freq, response)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("sweep must rise from above 0 Hz and hold two points or more")
+    if len(np.asarray(response)) != len(freq):
+        raise MeasureError("response and sweep differ in length")
+    return freq
 
 
 def gain_db(freq, response, at_hz):
     """Gain in dB at one frequency, interpolated in log frequency."""
-    freq = np.asarray(freq, dtype=float)
+    freq = _sweep(freq, response)
     if not freq[0] <= at_hz <= freq[-1]:
         raise MeasureError(f"{at_hz} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
     return float(np.interp(np.log10(at_hz), np.log10(freq), _magnitude_db(response)))
 
 
-def corner_hz(freq, response, drop_db=10 * np.log10(2), reference_hz=None):
-    """First frequency where the gain falls to half power below its value at reference_hz (default: the first point)."""
-    freq = np.asarray(freq, dtype=float)
-    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
-        raise MeasureError("sweep must rise and hold two points or more")
+def corner_hz(freq, response, reference_hz, drop_db=10 * np.log10(2), flat_db=0.05):
+    """First frequency above reference_hz where the gain falls drop_db below its value there.
+
+    The response must be flat within flat_db from the sweep's start to
+    twice reference_hz, or the reference already lies on the slope (a
+    sweep that starts above the corner) and the corner is refused."""
+    freq = _sweep(freq, response)
     magnitude = _magnitude_db(response)
-    reference = magnitude[0] if reference_hz is None else gain_db(freq, response, reference_hz)
+    if not (freq[0] <= reference_hz and 2 * reference_hz <= freq[-1]):
+        raise MeasureError(f"reference {reference_hz} Hz and its octave do not lie inside the sweep")
+    reference = gain_db(freq, response, reference_hz)
     relative = magnitude - reference
-    start = 0 if reference_hz is None else np.searchsorted(freq, reference_hz)
+    flat = freq <= 2 * reference_hz
+    slope = abs(gain_db(freq, response, 2 * reference_hz) - reference)
+    if np.max(np.abs(relative[flat])) > flat_db or slope > flat_db:
+        raise MeasureError(f"response is not flat about the reference {reference_hz} Hz")
+    start = np.searchsorted(freq, reference_hz)
     below = np.nonzero(relative[start:] <= -drop_db)[0]
     if len(below) == 0:
         raise MeasureError(f"response never falls {drop_db} dB within the sweep")
     upper = start + below[0]
-    if upper == 0:
-        raise MeasureError("response starts below the corner")
     lower = upper - 1
     x0, x1 = np.log10(freq[lower]), np.log10(freq[upper])
     y0, y1 = relative[lower], relative[upper]
@@ -47,19 +73,28 @@ def attenuation_db(freq, response, at_hz, reference_hz):
 
 
 def phase_margins(freq, loop_gain):
-    """Margin 180 - |phase| at every unity crossing of a loop gain T (closed loop A / (1 + T)), with its frequency."""
-    freq = np.asarray(freq, dtype=float)
+    """Margin 180 - lag at every unity crossing of a loop gain T (closed loop A / (1 + T)), with its frequency.
+
+    The phase is unwrapped from the sweep's first point, where T must lie
+    within 90 degrees of the positive real axis. A crossing that lags by
+    180 degrees or more is refused: the loop is unstable, and wrapping
+    would read it as a margin."""
+    freq = _sweep(freq, loop_gain)
     loop_gain = np.asarray(loop_gain)
     magnitude = _magnitude_db(loop_gain)
     phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasureError(f"loop gain starts at {np.degrees(phase[0]):.1f} degrees, so the feedback is not negative")
     margins = []
     for lower in np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]:
         upper = lower + 1
         fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
-        at_crossing = phase[lower] + fraction * (phase[upper] - phase[lower])
-        wrapped = np.angle(np.exp(1j * at_crossing)) * 180 / np.pi
+        lag = -np.degrees(phase[lower] + fraction * (phase[upper] - phase[lower]))
         x = np.log10(freq[lower]) + fraction * (np.log10(freq[upper]) - np.log10(freq[lower]))
-        margins.append((float(180 - abs(wrapped)), float(10 ** x)))
+        if lag >= 180:
+            raise MeasureError(f"loop lags {lag:.1f} degrees at its crossing near {10 ** x:.4g} Hz")
+        margins.append((float(180 - lag), float(10 ** x)))
     if not margins:
         raise MeasureError("loop gain never crosses unity within the sweep")
     return margins

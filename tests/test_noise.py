@@ -31,3 +31,10 @@ def test_flicker_density():
 def test_band_outside_sweep_fails():
     with pytest.raises(noise.MeasureError):
         noise.integrated_rms(FREQ[60:], np.full(len(FREQ) - 60, 1e-9), 10, 100e3)
+
+
+def test_density_with_nan_fails():
+    density = np.full_like(FREQ, 10e-9)
+    density[100] = np.nan
+    with pytest.raises(noise.MeasureError):
+        noise.integrated_rms(FREQ, density, 10, 100e3)

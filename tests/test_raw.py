@@ -40,6 +40,15 @@ def test_truncated_ascii_file_fails(rc_raw, tmp_path):
         raw.read(cut)
 
 
+@pytest.mark.parametrize("short", [1, 2, 3])
+def test_ascii_file_cut_inside_last_value_fails(rc_raw, tmp_path, short):
+    blob = rc_raw[1].read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[: len(blob) - short])
+    with pytest.raises(raw.RawError):
+        raw.read(cut)
+
+
 def test_garbled_header_fails(rc_raw, tmp_path):
     blob = rc_raw[0].read_bytes()
     bad = tmp_path / "bad.raw"

@@ -23,18 +23,18 @@ FREQ = np.geomspace(10, 10e6, 601)
 
 @pytest.mark.parametrize("first, second", [(12e3, 70e3), (70e3, 12e3)])
 def test_corner_of_unequal_poles(first, second):
-    found = response.corner_hz(FREQ, two_pole(FREQ, first, second))
+    found = response.corner_hz(FREQ, two_pole(FREQ, first, second), 10)
     assert found == pytest.approx(exact_corner(12e3, 70e3), rel=2e-3)
 
 
 def test_corner_of_equal_poles():
-    found = response.corner_hz(FREQ, two_pole(FREQ, 31.1e3, 31.1e3, gain=0.97))
+    found = response.corner_hz(FREQ, two_pole(FREQ, 31.1e3, 31.1e3, gain=0.97), 10)
     assert found == pytest.approx(31.1e3 * np.sqrt(np.sqrt(2) - 1), rel=2e-3)
 
 
 def test_corner_outside_sweep_fails():
     with pytest.raises(response.MeasureError):
-        response.corner_hz(FREQ[:100], two_pole(FREQ[:100], 1e6, 2e6))
+        response.corner_hz(FREQ[:100], two_pole(FREQ[:100], 1e6, 2e6), 10)
 
 
 def test_attenuation_at_500k():
@@ -69,3 +69,45 @@ def exact_unity(gain, first, second):
     p = 1 / first**2 + 1 / second**2
     q = 1 / (first**2 * second**2)
     return np.sqrt((-p + np.sqrt(p**2 + 4 * q * (gain**2 - 1))) / (2 * q))
+
+
+def test_corner_of_sweep_starting_above_it_fails():
+    # from 30 kHz the two 31.1 kHz poles already lose 4 dB: no flat reference
+    late = FREQ[FREQ >= 30e3]
+    with pytest.raises(response.MeasureError):
+        response.corner_hz(late, two_pole(late, 31.1e3, 31.1e3), late[0])
+
+
+def test_corner_with_nan_fails():
+    h = two_pole(FREQ, 31.1e3, 31.1e3)
+    h[300] = np.nan
+    with pytest.raises(response.MeasureError):
+        response.corner_hz(FREQ, h, 10)
+    with pytest.raises(response.MeasureError):
+        response.attenuation_db(FREQ, h, 500e3, 10)
+
+
+def test_loop_lagging_past_180_fails():
+    # three poles: the phase at the crossing lags about 205 degrees, which
+    # wrapped into +-180 would read as a 25 degree margin
+    s = 2j * np.pi * FREQ
+    loop = 2000 / (1 + s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 300e3)) ** 2
+    magnitude = np.abs(loop)
+    crossing = np.argmin(np.abs(magnitude - 1))
+    lag = -np.degrees(np.unwrap(np.angle(loop)))[crossing]
+    assert 190 < lag < 230
+    with pytest.raises(response.MeasureError):
+        response.phase_margin_deg(FREQ, loop)
+
+
+def test_loop_with_positive_feedback_fails():
+    loop = -two_pole(FREQ, 1e3, 2e6, 1000.0)
+    with pytest.raises(response.MeasureError):
+        response.phase_margins(FREQ, loop)
+
+
+def test_loop_with_nan_fails():
+    loop = two_pole(FREQ, 1e3, 2e6, 1000.0)
+    loop[10] = np.nan + 0j
+    with pytest.raises(response.MeasureError):
+        response.phase_margins(FREQ, loop)

@@ -38,3 +38,22 @@ def test_given_final_value():
 def test_unsettled_waveform_fails():
     with pytest.raises(settle.MeasureError):
         settle.settling_time(TIME, step(1) + 1e-3 * (TIME > 399e-9), START, 200e-6, final=1.7)
+
+
+def test_default_final_of_unsettled_record_fails():
+    # a slow ramp to the end: the last sample is always inside its own band
+    ramp = step(1) + 2e-3 * TIME / TIME[-1]
+    with pytest.raises(settle.MeasureError):
+        settle.settling_time(TIME, ramp, START, 200e-6)
+
+
+def test_default_final_of_settled_record():
+    found = settle.settling_time(TIME, step(-1), START, 200e-6)
+    assert found == pytest.approx(TAU * np.log(1.0 / 200e-6), rel=2e-3)
+
+
+def test_record_with_nan_fails():
+    values = step(1)
+    values[20000] = np.nan
+    with pytest.raises(settle.MeasureError):
+        settle.settling_time(TIME, values, START, 200e-6, final=1.7)
