@@ -1,15 +1,16 @@
 * ----------------------------------------------------------------
 * cmult.sp  grounded VCII capacitance multiplier, 80 pF
 * ----------------------------------------------------------------
-* cmult_core brings the output conveyor's X out on its own pin (nx)
-* so that a loop bench can break the multiplier loop at n. cmult ties
-* nx to n and is the cell that the channel uses.
+* cmult_core brings each loop's sense wire out on a pin of its own,
+* so that a testbench can break the loop with a probe: the multiplier
+* loop at n (nx), and the Y and Z loops of both conveyors. cmult ties
+* every pair and is the cell that the channel uses.
 
 .subckt cmult n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
-xcore n n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa cmult_core
+xcore n n yin yin z z yout yout zo zo vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa cmult_core
 .ends cmult
 
-.subckt cmult_core n nx vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
+.subckt cmult_core n nx yin ys_in z zs_in yout ys_out zo zs_out vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
 
 * ---- C1, 8 pF in four 2 pF plates --------------------------------
 * top plate on n, so the bottom plate's substrate capacitance sits on
@@ -24,8 +25,8 @@ xrs1 c  rs1 vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 xrs2 rs1 yin vssa sky130_fd_pr__res_high_po_0p69 l=20.12
 
 * ---- conveyors ---------------------------------------------------
-xin  yin nn z   vcm ib_in  vdda vssa vcii_p
-xout yout nx zo vcm ib_out vdda vssa vcii_m
+xin  yin  ys_in  nn z  zs_in  vcm ib_in  vdda vssa vcii_p_core
+xout yout ys_out nx zo zs_out vcm ib_out vdda vssa vcii_m_core
 
 * ---- R2, five 10 kOhm units --------------------------------------
 xr2_1 z    r2_1 vssa sky130_fd_pr__res_high_po_0p69 l=20.12

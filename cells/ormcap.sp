@@ -2,7 +2,22 @@
 * ormcap.sp  anti-aliasing filter and SAR driver channel
 * ----------------------------------------------------------------
 
+* ormcap_core brings every loop's sense wire out on a pin of its own,
+* so that the loop testbenches break each loop inside the whole
+* channel: both multipliers with their conveyors' Y and Z loops, the
+* buffer and the driver. ormcap ties every pair.
+
 .subckt ormcap in out vcm iref trim3 trim2 trim1 trim0 vdda vssa
+xcore in out vcm iref trim3 trim2 trim1 trim0 vdda vssa
++ n1 n1 yin1 yin1 z1 z1 yout1 yout1 zo1 zo1
++ n2 n2 yin2 yin2 z2 z2 yout2 yout2 zo2 zo2
++ b1 b1 out ormcap_core
+.ends ormcap
+
+.subckt ormcap_core in out vcm iref trim3 trim2 trim1 trim0 vdda vssa
++ n1 nx1 yin1 ysin1 z1 zsin1 yout1 ysout1 zo1 zsout1
++ n2 nx2 yin2 ysin2 z2 zsin2 yout2 ysout2 zo2 zsout2
++ b1 inn1 inn2
 
 * ---- first section: RF into 80 pF --------------------------------
 xrf1_1 in    rf1_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
@@ -14,10 +29,10 @@ xrf1_4 rf1_3 n1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xcf1a rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1b rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1c rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcm1 n1 vcm trim3 trim2 trim1 trim0 ib_in1 ib_out1 vdda vssa cmult
+xcm1 n1 nx1 yin1 ysin1 z1 zsin1 yout1 ysout1 zo1 zsout1 vcm trim3 trim2 trim1 trim0 ib_in1 ib_out1 vdda vssa cmult_core
 
 * ---- buffer between the sections ---------------------------------
-xbuf n1 b1 ib_buf vdda vssa ota_buf
+xbuf n1 inn1 b1 ib_buf vdda vssa ota_buf_core
 
 * ---- second section ----------------------------------------------
 xrf2_1 b1    rf2_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
@@ -27,10 +42,10 @@ xrf2_4 rf2_3 n2    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xcf2a rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf2b rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf2c rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcm2 n2 vcm trim3 trim2 trim1 trim0 ib_in2 ib_out2 vdda vssa cmult
+xcm2 n2 nx2 yin2 ysin2 z2 zsin2 yout2 ysout2 zo2 zsout2 vcm trim3 trim2 trim1 trim0 ib_in2 ib_out2 vdda vssa cmult_core
 
 * ---- driver ------------------------------------------------------
-xdrv n2 out ib_drv vdda vssa adc_drv
+xdrv n2 inn2 out ib_drv vdda vssa adc_drv_core
 
 * ---- bias --------------------------------------------------------
 xbias iref ib_buf ib_drv ib_in1 ib_out1 ib_in2 ib_out2 vdda vssa bias_tree
@@ -42,4 +57,4 @@ cw_n2  n2  vssa 100f
 cw_out out vssa 200f
 cw_vcm vcm vssa 300f
 
-.ends ormcap
+.ends ormcap_core
