@@ -30,7 +30,7 @@ def coded_deck(path, code, head, netlist):
         if re.match(r"(?i)^\.param\s+code\s*=", line):
             body[index] = f".param code={code}"
             found += 1
-        body[index] = re.sub(r"(?i)^\.include\s+cells/", f".include {ROOT}/cells/", body[index])
+        body[index] = re.sub(r"(?i)^\.include\s+(cells|benches)/", rf".include {ROOT}/\1/", body[index])
     if found != 1:
         raise trim.RunError(f"{path} has {found} '.param code=' lines, one expected")
     return "\n".join([title, head, f".include {netlist}", *body, ""])

@@ -73,28 +73,29 @@ def attenuation_db(freq, response, at_hz, reference_hz):
 
 
 def phase_margins(freq, loop_gain):
-    """Margin 180 - lag at every unity crossing of a loop gain T (closed loop A / (1 + T)), with its frequency.
+    """Margin 180 - |phase| at every unity crossing of a loop gain T (closed loop A / (1 + T)), with its frequency.
 
-    The phase is unwrapped from the sweep's first point, where T must lie
-    within 90 degrees of the positive real axis. A crossing that lags by
-    180 degrees or more is refused: the loop is unstable, and wrapping
-    would read it as a margin."""
+    The phase is unwrapped from the sweep's first point, which must lie
+    within 135 degrees of the positive real axis (a loop that starts as a
+    differentiator leads by 90). A crossing whose phase has turned by 180
+    degrees or more is refused: the loop is unstable, and wrapping would
+    read it as a margin."""
     freq = _sweep(freq, loop_gain)
     loop_gain = np.asarray(loop_gain)
     magnitude = _magnitude_db(loop_gain)
     phase = np.unwrap(np.angle(loop_gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    if abs(phase[0]) > np.pi / 2:
+    if abs(phase[0]) > 0.75 * np.pi:
         raise MeasureError(f"loop gain starts at {np.degrees(phase[0]):.1f} degrees, so the feedback is not negative")
     margins = []
     for lower in np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]:
         upper = lower + 1
         fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
-        lag = -np.degrees(phase[lower] + fraction * (phase[upper] - phase[lower]))
+        turned = abs(np.degrees(phase[lower] + fraction * (phase[upper] - phase[lower])))
         x = np.log10(freq[lower]) + fraction * (np.log10(freq[upper]) - np.log10(freq[lower]))
-        if lag >= 180:
-            raise MeasureError(f"loop lags {lag:.1f} degrees at its crossing near {10 ** x:.4g} Hz")
-        margins.append((float(180 - lag), float(10 ** x)))
+        if turned >= 180:
+            raise MeasureError(f"loop phase has turned {turned:.1f} degrees at its crossing near {10 ** x:.4g} Hz")
+        margins.append((float(180 - turned), float(10 ** x)))
     if not margins:
         raise MeasureError("loop gain never crosses unity within the sweep")
     return margins
