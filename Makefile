@@ -5,7 +5,7 @@ VENV    := build/venv
 CONFIG  := signoff/ormcap.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test channel signoff design pending lock clean
+.PHONY: setup test channel signoff design crossings pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -29,7 +29,7 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # ---- benches without rows, every corner, one at a time ----------
-DESIGN_BENCHES := vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick
+DESIGN_BENCHES := vcii_ports vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick cmult_peak
 CORNERS        := tt ss_cold ss_hot ff_cold ff_hot
 
 # A run that fails is kept in the record and fails the target.
@@ -38,6 +38,13 @@ design: setup
 	@status=0; for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner >> build/design.txt 2>&1 || status=1; \
 	done; done; cat build/design.txt; exit $$status
+
+# ---- crossings of the ranges, outside CI ------------------------
+# Each block's shortest bench at the corners of benches/crossings.toml.
+# The table lands in build/crossings.md, misses included.
+crossings: setup
+	@mkdir -p build
+	python3 benches/crossings.py build/crossings.md 4
 
 pending:
 	@cat signoff/pending

@@ -22,14 +22,26 @@ from meas import raw, response  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 
 
+def defined(netlist):
+    """Names of the subcircuits that signoff's netlist already holds."""
+    text = Path(netlist).read_text()
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
 def coded_deck(path, code, head, netlist):
     lines = Path(path).read_text().splitlines()
     title, body = lines[0], lines[1:]
+    cells = defined(netlist)
     found = 0
     for index, line in enumerate(body):
         if re.match(r"(?i)^\.param\s+code\s*=", line):
             body[index] = f".param code={code}"
             found += 1
+        # a cell that signoff supplies (drawn and extracted, or schematic) is not read twice
+        own = re.match(r"(?i)^\.include\s+cells/(\w+)\.sp\s*$", line)
+        if own and own.group(1).lower() in cells:
+            body[index] = f"* {line.strip()} supplied by signoff"
+            continue
         body[index] = re.sub(r"(?i)^\.include\s+(cells|benches)/", rf".include {ROOT}/\1/", body[index])
     if found != 1:
         raise trim.RunError(f"{path} has {found} '.param code=' lines, one expected")

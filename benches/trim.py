@@ -24,7 +24,6 @@ SEARCH_VCCD = 1.8
 
 CHANNEL = """
 * ---- channel and its loads --------------------------------------
-.include {root}/cells/cmult.sp
 .include {root}/cells/ormcap.sp
 vdd   vdda 0 {{vdd}}
 vin   src 0 dc 1.7 ac 1

@@ -66,4 +66,19 @@ xrp6    vdda    rp6     vssa    sky130_fd_pr__res_high_po_0p69 l=104.9
 xmp6    dp6     gp      rp6     vdda    sky130_fd_pr__pfet_g5v0d10v5 w=30 l=6 ad=15 as=15 pd=31 ps=31
 xmpc6   ib_out2 casp    dp6     dp6     sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=21 ps=21
 
+* ================================================================
+* Estimated wire loads
+* ================================================================
+* The outputs run across the channel to their blocks.
+cw_iref  iref    vssa 20f
+cw_gn    gn      vssa 30f
+cw_gp    gp      vssa 50f
+cw_casp  casp    vssa 50f
+cw_buf   ib_buf  vssa 100f
+cw_drv   ib_drv  vssa 100f
+cw_in1   ib_in1  vssa 100f
+cw_out1  ib_out1 vssa 100f
+cw_in2   ib_in2  vssa 100f
+cw_out2  ib_out2 vssa 100f
+
 .ends bias_tree

@@ -43,6 +43,12 @@ xm7   out   ib    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=90  l=2 ad=45  as=4
 xrz   d2    cz    vssa  sky130_fd_pr__res_high_po_0p69 l=20
 xcc   cz    out   sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
+* estimated wire loads
+cw_d1   d1    vssa  20f
+cw_d2   d2    vssa  30f
+cw_tail tail  vssa  20f
+cw_out  out   vssa  20f
+
 .ends ota_buf_core
 
 * ================================================================

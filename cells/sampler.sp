@@ -29,4 +29,10 @@ xcs2   cs    vssa  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcs3   cs    vssa  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcs4   cs    vssa  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
+* estimated wire loads
+cw_clk   clk   vssa  30f
+cw_sampb sampb vssa  30f
+cw_pw    pw    vssa  10f
+cw_nw    nw    vssa  10f
+
 .ends sampler
