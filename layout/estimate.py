@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------
+# estimate.py  area of one cmult from its schematic
+# ----------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout" / "estimate"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# ---- folding, as layout/cmult.tcl draws ---------------------------
+FINGER_MAX = 10.0     # um of MOS width in one finger
+RES_FINGER_MAX = 25.0  # um of poly resistor length in one finger
+MIM_SIDE_MAX = 30.0   # the generator's largest plate
+
+# ---- spacings and well overheads, um -------------------------------
+GAP = 0.5             # between devices of one kind
+GAP_WELL = 2.0        # between n-wells on different nets
+MIM_GAP = 1.2         # between MIM plates
+DNW_INSIDE = 1.53     # device ring to deep n-well edge (1.03 ring, 0.5 clear)
+DNW_SPACE = 6.3       # deep n-well to deep n-well
+ARRAY_DUMMIES = 2     # one at each end of the R2/R3 array
+
+BLOCKS = ["xin", "xout", "R2/R3 array and trim", "C1", "CN, C2, damping", "Rs"]
+
+
+def subcircuits(path):
+    found, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "elements": []})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return found
+
+
+def values(words):
+    return {key.lower(): float(value) for key, value in (word.split("=") for word in words if "=" in word)}
+
+
+def devices(cells, name, prefix=""):
+    """(instance path, model, nets, sizes) of every kit device under a subcircuit."""
+    for words in cells[name]["elements"]:
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1]
+        if model.startswith("sky130_fd_pr__"):
+            yield prefix + words[0], model, nodes[:-1], values(words)
+        elif model in cells:
+            inner = dict(zip(cells[model]["ports"], nodes[:-1]))
+            for path, kind, nets, size in devices(cells, model, prefix + words[0] + "."):
+                yield path, kind, [inner.get(net, net) for net in nets], size
+
+
+def block(path):
+    head = path.split(".")[0]
+    if path.startswith("xcore.xin"):
+        return "xin"
+    if path.startswith("xcore.xout"):
+        return "xout"
+    leaf = path.split(".")[-1]
+    if re.match(r"xc1", leaf):
+        return "C1"
+    if re.match(r"xrs", leaf):
+        return "Rs"
+    if re.match(r"x(r2|r3|t\d|sw)", leaf):
+        return "R2/R3 array and trim"
+    if re.match(r"x(c2|cn|rd|cd)", leaf):
+        return "CN, C2, damping"
+    raise SystemExit(f"no block for {path} ({head})")
+
+
+def generator(model, size):
+    """(generator, parameters, copies) in the way that layout/cmult.tcl draws the device."""
+    if "fet" in model:
+        fingers = math.ceil(size["w"] / FINGER_MAX - 1e-9)
+        return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "botc": 0, "viagl": 100}, 1
+    if "res_high_po" in model:
+        width = size.get("w", 0.69 if model.endswith("0p69") else 0.35)
+        fingers = math.ceil(size["l"] / RES_FINGER_MAX - 1e-9)
+        kit = {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69"}.get(width, "sky130_fd_pr__res_high_po_0p69")
+        return kit, {"w": width, "wmax": max(width, 0.69), "l": round(size["l"] / fingers, 3), "nx": fingers, "viagl": 100}, 1
+    if "mim" in model:
+        plates = math.ceil(size["w"] * size["l"] / MIM_SIDE_MAX ** 2 - 1e-9)
+        side = round(math.sqrt(size["w"] * size["l"] / plates), 2)
+        return model, {"w": side, "l": side}, plates
+    raise SystemExit(f"no generator for {model}")
+
+
+def measure(calls):
+    """{call key: (width, height) um} from Magic's generators."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    lines = ["load estimate", "snap internal"]
+    for index, (model, params) in enumerate(calls):
+        lines.append(f"set p [sky130::{model}_defaults]")
+        lines += [f"dict set p {key} {value}" for key, value in params.items()]
+        lines += ["box 0 0 0 0", f"magic::gencell sky130::{model} d{index} {{*}}$p", f"select cell d{index}",
+                  f'puts "BOX {index} [magic::i2u [box width]] [magic::i2u [box height]]"', "delete"]
+    lines.append("quit -noprompt")
+    script = OUT / "measure.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                         cwd=OUT, capture_output=True, text=True, timeout=600)
+    sizes = {int(index): (float(width), float(height)) for index, width, height in re.findall(r"^BOX (\d+) (\S+) (\S+)", run.stdout, re.M)}
+    if len(sizes) != len(calls):
+        sys.exit(f"Magic measured {len(sizes)} of {len(calls)} devices; see {script}\n{run.stderr[-2000:]}")
+    return sizes
+
+
+def main():
+    cells = {}
+    for name in ("cmult", "vcii_p", "vcii_m"):
+        cells.update(subcircuits(ROOT / "cells" / f"{name}.sp"))
+    found = list(devices(cells, "cmult"))
+
+    # ---- one generator call per distinct device ------------------
+    # The multiplier's own 0p69 units are drawn as one array in one ring.
+    units = [path for path, model, nets, size in found if model.endswith("0p69") and not path.startswith(("xcore.xin", "xcore.xout"))]
+    array = ("sky130_fd_pr__res_high_po_0p69", {"l": 20.12, "nx": len(units) + ARRAY_DUMMIES, "viagl": 100})
+    calls, plan = [(array[0], tuple(sorted(array[1].items())))], []
+    for path, model, nets, size in found:
+        if path in units:
+            plan.append((path, "array unit", nets, 0, 1))
+            continue
+        kit, params, copies = generator(model, size)
+        key = (kit, tuple(sorted(params.items())))
+        if key not in calls:
+            calls.append(key)
+        plan.append((path, model, nets, calls.index(key), copies))
+    sizes = measure([(kit, dict(params)) for kit, params in calls])
+
+    # ---- sum by block ----------------------------------------------
+    area = defaultdict(lambda: defaultdict(float))
+    largest = []
+    mim_pf = defaultdict(float)
+    wells = defaultdict(lambda: defaultdict(list))
+    for path, model, nets, index, copies in plan:
+        width, height = sizes[index]
+        name = block(path)
+        if model != "array unit":
+            largest.append((copies * width * height, path, model))
+        if model == "array unit":
+            area[name]["devices"] += (width + GAP) * (height + GAP) / array[1]["nx"]
+        elif "mim" in model:
+            area[name]["mim"] += copies * (width + MIM_GAP) * (height + MIM_GAP)
+            side = dict(calls[index][1])["w"]
+            mim_pf[name] += copies * (2.0 * side * side + 0.19 * 4 * side) / 1000
+        elif "nfet" in model and nets[3] != "vssa":
+            wells[name][nets[3]].append((width, height))
+        elif "pfet" in model and nets[3] != "vdda":
+            area[name]["devices"] += (width + GAP_WELL) * (height + GAP_WELL)
+        else:
+            area[name]["devices"] += (width + GAP) * (height + GAP)
+    for name, groups in wells.items():
+        for bulk, members in groups.items():
+            inner_w = sum(width + GAP for width, _ in members) - GAP
+            inner_h = max(height for _, height in members)
+            area[name]["deep n-wells"] += (inner_w + 2 * DNW_INSIDE + DNW_SPACE) * (inner_h + 2 * DNW_INSIDE + DNW_SPACE)
+    width, height = sizes[0]
+    area["R2/R3 array and trim"]["devices"] += ARRAY_DUMMIES * (width + GAP) * (height + GAP) / array[1]["nx"]
+
+    # ---- table -------------------------------------------------------
+    rows, total = [], defaultdict(float)
+    for name in BLOCKS:
+        parts = area[name]
+        placed = parts["devices"] + parts["deep n-wells"]
+        flat, stacked = placed + parts["mim"], max(placed, parts["mim"])
+        for key, value in (("devices", parts["devices"]), ("dnw", parts["deep n-wells"]), ("mim", parts["mim"]),
+                           ("pf", mim_pf[name]), ("flat", flat), ("stacked", stacked)):
+            total[key] += value
+        rows.append((name, parts["devices"], parts["deep n-wells"], parts["mim"], mim_pf[name], flat, stacked))
+    rows.append(("total", total["devices"], total["dnw"], total["mim"], total["pf"], total["flat"], total["stacked"]))
+
+    head = f"{'block':<22} {'devices':>9} {'deep nw':>9} {'MIM':>9} {'MIM pF':>7} {'side by side':>13} {'MIM stacked':>12}"
+    lines = [head, "-" * len(head)]
+    lines += [f"{name:<22} {dev:9.0f} {dnw:9.0f} {mim:9.0f} {pf:7.2f} {flat:13.0f} {stacked:12.0f}" for name, dev, dnw, mim, pf, flat, stacked in rows]
+    lines += ["", "largest devices, um2 of bounding box:"]
+    lines += [f"  {path:<22} {model:<32} {size:7.0f}" for size, path, model in sorted(largest, reverse=True)[:8]]
+    lines.append("")
+    lines.append("Areas in um2, with spacing. MIM stacked counts each block's MIM over its own devices, so the block")
+    lines.append("takes the larger of the two. Wiring channels are not counted.")
+    text = "\n".join(lines) + "\n"
+    (OUT.parent / "estimate.txt").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
