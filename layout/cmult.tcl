@@ -1,0 +1,773 @@
+# ----------------------------------------------------------------
+# cmult.tcl  one multiplier drawn from the kit's generators
+# ----------------------------------------------------------------
+# Every device is one line below. Devices sit in rows, every pin rises
+# on metal2 to a metal3 track in the channel above its row, and nets
+# that reach several channels meet on a metal2 trunk left of the rows.
+# Coordinates are Magic's internal units of 5 nm.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+foreach old [glob -nocomplain -directory $out *.mag] { file delete $old }
+cd $out
+load cmult
+snap internal
+
+# ================================================================
+# Devices
+# ================================================================
+# nfet and pfet nets are d g s b, res nets are the two ends (body on
+# vssa), mim nets are top plate then bottom plate.
+set devices {}
+proc dev {name kind nets size} {
+    global devices
+    dict set devices $name [dict create kind $kind nets $nets size $size]
+}
+
+# ---- xin, vcii_p ---------------------------------------------------
+dev xin_xmb   nfet {ib_in ib_in vssa vssa}          {w 4  l 2}
+dev xin_xmt1  nfet {xin.ts ib_in vssa vssa}         {w 8  l 2}
+dev xin_xmt2  nfet {xin.g ib_in vssa vssa}          {w 8  l 2}
+dev xin_xmt3  nfet {xin.tz ib_in vssa vssa}         {w 4  l 2}
+dev xin_xmt4  nfet {z ib_in vssa vssa}              {w 12 l 2}
+dev xin_xm1   nfet {xin.a vcm xin.ts xin.ts}        {w 40 l 2}
+dev xin_xm2   nfet {xin.dy yin xin.ts xin.ts}       {w 40 l 2}
+dev xin_xm3   pfet {xin.dy xin.dy vdda vdda}        {w 4  l 2}
+dev xin_xm4   pfet {xin.a xin.dy vdda vdda}         {w 4  l 2}
+dev xin_xca   mim  {xin.a xin.ca}                   {w 13 l 13}
+dev xin_xra   res  {xin.ca vssa}                    {w 1  l 40}
+dev xin_xm5   nfet {vdda xin.a xin.g xin.g}         {w 20 l 1}
+dev xin_xmpy  pfet {yin xin.g xin.spy vdda}         {w 20 l 2}
+dev xin_xmny  nfet {yin xin.g xin.sny vssa}         {w 20 l 2}
+dev xin_xmpx  pfet {nn xin.g xin.spx vdda}          {w 20 l 2}
+dev xin_xmnx  nfet {nn xin.g xin.snx vssa}          {w 20 l 2}
+dev xin_xrpy  res  {vdda xin.spy}                   {w 0.35 l 1200}
+dev xin_xrny  res  {xin.sny vssa}                   {w 0.35 l 1200}
+dev xin_xrpx  res  {vdda xin.spx}                   {w 0.35 l 1200}
+dev xin_xrnx  res  {xin.snx vssa}                   {w 0.35 l 1200}
+dev xin_xcpy  mim  {vdda xin.spy}                   {w 22 l 22}
+dev xin_xcny  mim  {xin.sny vssa}                   {w 22 l 22}
+dev xin_xcpx  mim  {vdda xin.spx}                   {w 22 l 22}
+dev xin_xcnx  mim  {xin.snx vssa}                   {w 22 l 22}
+dev xin_xm6   nfet {xin.b nn xin.tz xin.tz}         {w 40 l 4}
+dev xin_xm7   nfet {xin.dz z xin.tz xin.tz}         {w 40 l 4}
+dev xin_xm8   pfet {xin.dz xin.dz vdda vdda}        {w 4  l 2}
+dev xin_xm9   pfet {xin.b xin.dz vdda vdda}         {w 4  l 2}
+dev xin_xm10  pfet {z xin.b vdda vdda}              {w 24 l 2}
+dev xin_xcc   mim  {xin.b xin.cz}                   {w 14 l 14}
+dev xin_xrz   res  {xin.cz z}                       {w 1  l 30}
+
+# ---- xout, vcii_m --------------------------------------------------
+dev xout_xmb  nfet {ib_out ib_out vssa vssa}        {w 4  l 2}
+dev xout_xmt1 nfet {xout.ts ib_out vssa vssa}       {w 4  l 2}
+dev xout_xmt2 nfet {xout.g ib_out vssa vssa}        {w 8  l 2}
+dev xout_xmt3 nfet {xout.tz ib_out vssa vssa}       {w 2  l 2}
+dev xout_xmt4 nfet {zo ib_out vssa vssa}            {w 4  l 2}
+dev xout_xm1  nfet {xout.a vcm xout.ts xout.ts}     {w 10 l 4}
+dev xout_xm2  nfet {xout.dy yout xout.ts xout.ts}   {w 10 l 4}
+dev xout_xm3  pfet {xout.dy xout.dy vdda vdda}      {w 4  l 8}
+dev xout_xm4  pfet {xout.a xout.dy vdda vdda}       {w 4  l 8}
+dev xout_xca  mim  {xout.a vssa}                    {w 22 l 22}
+dev xout_xm5  nfet {vdda xout.a xout.g xout.g}      {w 20 l 1}
+dev xout_xmpy pfet {yout xout.g xout.spy vdda}      {w 20 l 1}
+dev xout_xmny nfet {yout xout.g xout.sny vssa}      {w 20 l 1}
+dev xout_xrpy res  {vdda xout.spy}                  {w 0.35 l 150}
+dev xout_xrny res  {xout.sny vssa}                  {w 0.35 l 150}
+dev xout_xcpy mim  {vdda xout.spy}                  {w 22 l 22}
+dev xout_xcny mim  {xout.sny vssa}                  {w 22 l 22}
+dev xout_xmpi pfet {xout.ni xout.g xout.spi vdda}   {w 20 l 1}
+dev xout_xmni nfet {xout.pi xout.g xout.sni vssa}   {w 20 l 1}
+dev xout_xrpi res  {vdda xout.spi}                  {w 0.35 l 150}
+dev xout_xrni res  {xout.sni vssa}                  {w 0.35 l 150}
+dev xout_xcpi mim  {vdda xout.spi}                  {w 22 l 22}
+dev xout_xcni mim  {xout.sni vssa}                  {w 22 l 22}
+dev xout_xmpd pfet {xout.pi xout.pi xout.spd vdda}  {w 20 l 1}
+dev xout_xmpo pfet {n xout.pi xout.spo vdda}        {w 20 l 1}
+dev xout_xmnd nfet {xout.ni xout.ni xout.snd vssa}  {w 20 l 1}
+dev xout_xmno nfet {n xout.ni xout.sno vssa}        {w 20 l 1}
+dev xout_xrpd res  {vdda xout.spd}                  {w 0.35 l 150}
+dev xout_xrpo res  {vdda xout.spo}                  {w 0.35 l 150}
+dev xout_xrnd res  {xout.snd vssa}                  {w 0.35 l 150}
+dev xout_xrno res  {xout.sno vssa}                  {w 0.35 l 150}
+dev xout_xcpd mim  {vdda xout.spd}                  {w 22 l 22}
+dev xout_xcpo mim  {vdda xout.spo}                  {w 22 l 22}
+dev xout_xcnd mim  {xout.snd vssa}                  {w 22 l 22}
+dev xout_xcno mim  {xout.sno vssa}                  {w 22 l 22}
+dev xout_xm6  nfet {xout.b n xout.tz xout.tz}       {w 10 l 1}
+dev xout_xm7  nfet {xout.dz zo xout.tz xout.tz}     {w 10 l 1}
+dev xout_xm8  pfet {xout.dz xout.dz vdda vdda}      {w 2  l 2}
+dev xout_xm9  pfet {xout.b xout.dz vdda vdda}       {w 2  l 2}
+dev xout_xm10 pfet {zo xout.b vdda vdda}            {w 8  l 2}
+dev xout_xcc  mim  {xout.b xout.cz}                 {w 10 l 10}
+dev xout_xrz  res  {xout.cz zo}                     {w 1  l 75}
+
+# ---- multiplier ------------------------------------------------------
+dev xc1a      mim  {n c}                            {w 31.5 l 31.5}
+dev xc1b      mim  {n c}                            {w 31.5 l 31.5}
+dev xc1c      mim  {n c}                            {w 31.5 l 31.5}
+dev xc1d      mim  {n c}                            {w 31.5 l 31.5}
+dev xc2       mim  {z yout}                         {w 9  l 9}
+dev xcd1      mim  {rd1 vcm}                        {w 31.5 l 31.5}
+dev xcn       mim  {nn vcm}                         {w 15 l 15}
+dev xsw3      pfet {s3 trim3 s2 s2}                 {w 20 l 0.5}
+dev xsw2      pfet {s2 trim2 s1 s1}                 {w 20 l 0.5}
+dev xsw1      pfet {s1 trim1 s0 s0}                 {w 20 l 0.5}
+dev xsw0      pfet {s0 trim0 vcm vcm}               {w 20 l 0.5}
+
+# ---- resistor array: 10 kOhm units -----------------------------------
+# unit NAME A B GROUP; the array places each group in common centroid
+set unit_l 20.12
+set units {}
+proc unit {name a b group} {
+    global units
+    lappend units [list $name $a $b $group]
+}
+unit xrs1 c rs1 rs
+unit xrs2 rs1 yin rs
+unit xrd1 n rd1 rd
+foreach {group first last count prefix} {
+    r2 z    yout 5  xr2_
+    r3 nn   s3   28 xr3_
+    t3 s3   s2   16 xt3_
+    t2 s2   s1   8  xt2_
+    t1 s1   s0   4  xt1_
+    t0 s0   vcm  2  xt0_
+} {
+    set digits [expr {$count > 9 ? 2 : 1}]
+    set net_prefix [expr {$group eq "r2" ? "r2_" : $group eq "r3" ? "r3_" : "${group}_"}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set a [expr {$k == 1 ? $first : [format "%s%0*d" $net_prefix $digits [expr {$k - 1}]]}]
+        set b [expr {$k == $count ? $last : [format "%s%0*d" $net_prefix $digits $k]}]
+        unit [format "%s%0*d" $prefix $digits $k] $a $b $group
+    }
+}
+
+# ================================================================
+# Rows, bottom up
+# ================================================================
+# {dnw A B} is an isolated p-well in its own deep n-well.
+set rows {
+    {array}
+    {xsw3 xsw2 xsw1 xsw0 xin_xra xin_xrz xout_xrz}
+    {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx}
+    {{dnw xin_xm1 xin_xm2} {dnw xin_xm5} {dnw xin_xm6 xin_xm7}}
+    {xin_xm3 xin_xm4 xin_xmpy xin_xmpx xin_xm8 xin_xm9 xin_xm10}
+    {xin_xrpy xin_xrny xin_xrpx xin_xrnx}
+    {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno}
+    {xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
+    {{dnw xout_xm1 xout_xm2} {dnw xout_xm5} {dnw xout_xm6 xout_xm7}}
+    {xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
+    {xc1a xc1b xc1c xc1d xcd1}
+    {xin_xca xin_xcc xin_xcpy xin_xcny xin_xcpx xin_xcnx xc2 xcn}
+    {xout_xca xout_xcc xout_xcpy xout_xcny xout_xcpi xout_xcni xout_xcpd xout_xcpo xout_xcnd xout_xcno}
+}
+
+# ================================================================
+# Rules, in internal units
+# ================================================================
+set row_width   20000   ;# 100 um, wider rows wrap
+set finger_max  10.0    ;# um of MOS width per finger
+set res_finger  50.0    ;# um of poly per resistor finger
+set mim_side    30.0    ;# the generator's largest plate
+set gap         100     ;# device to device
+set gap_well    400     ;# n-wells on different nets
+set gap_nwell   300     ;# n-well to other devices
+set gap_dnw     1040    ;# deep n-well rings, 6.3 um apart
+set gap_mim     240
+set dnw_inside  330     ;# device ring to deep n-well edge
+set dnw_ring    110     ;# n-well ring outside the deep n-well
+set row_gap     400
+set row_gap_dnw 1040
+set margin      100     ;# row top to first track
+set pitch       140     ;# track pitch
+set track_w     68
+set trunk_pitch 120
+set via1        52
+set via2        56
+set via3        64
+set stub2       28
+set stub4       68
+
+# ================================================================
+# Helpers
+# ================================================================
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2}]
+    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc even {value} {
+    return [expr {2 * round($value / 2.0)}]
+}
+
+# Generate one device below the drawing, to be moved into its row.
+set made {}
+set kinds {}
+proc generate {inst kit params} {
+    global made kinds
+    set p [sky130::${kit}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    set before [cellname list children cmult]
+    # Magic will not place a copy of a cell exactly over another one.
+    set y [expr {-400000 - 20000 * [dict size $made]}]
+    box values 0 $y 0 $y
+    magic::gencell sky130::$kit $inst {*}$p
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    set fresh [lmap cell [cellname list children cmult] { expr {$cell in $before ? [continue] : $cell} }]
+    if {[llength $fresh]} { dict set kinds "$kit $params" [lindex $fresh 0] }
+    set cell [dict get $kinds "$kit $params"]
+    dict set made $inst [dict create cell $cell x1 $x1 y1 $y1 w [expr {$x2 - $x1}] h [expr {$y2 - $y1}] dx 0 dy $y]
+    return $inst
+}
+
+# Rectangles of a generated cell by layer, from its .mag file.
+set shapes {}
+proc read_cell {cell} {
+    global shapes
+    if {[dict exists $shapes $cell]} { return [dict get $shapes $cell] }
+    set found {}
+    set layer ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend found $layer [list $a $b $c $d]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+)} $line -> a b]} {
+            dict set found fixed [list $a $b]
+        }
+    }
+    close $file
+    dict set shapes $cell $found
+    return $found
+}
+
+proc layer {shapes name} {
+    return [expr {[dict exists $shapes $name] ? [dict get $shapes $name] : {}}]
+}
+
+proc overlaps {r s} {
+    lassign $r a b c d
+    lassign $s e f g h
+    return [expr {$a < $g && $e < $c && $b < $h && $f < $d}]
+}
+
+proc touching {rect rects} {
+    foreach other $rects { if {[overlaps $rect $other]} { return 1 } }
+    return 0
+}
+
+# ================================================================
+# Generation
+# ================================================================
+proc fingers {total most} {
+    return [expr {int(ceil($total / $most - 1e-9))}]
+}
+
+set instances {}   ;# device: list of instances
+foreach {name spec} $devices {
+    set kind [dict get $spec kind]
+    set size [dict get $spec size]
+    switch $kind {
+        nfet - pfet {
+            set nf [fingers [dict get $size w] $finger_max]
+            set w [expr {[dict get $size w] / double($nf)}]
+            generate $name sky130_fd_pr__${kind}_g5v0d10v5 \
+                [list w $w l [dict get $size l] nf $nf botc 0 viagl 100]
+            dict set instances $name [list $name]
+        }
+        res {
+            set w [dict get $size w]
+            set n [fingers [dict get $size l] $res_finger]
+            set l [expr {[dict get $size l] / double($n)}]
+            set kit [expr {$w == 0.35 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+            generate $name $kit [list w $w wmax [expr {max($w, 0.69)}] l $l nx $n viagl 100]
+            dict set instances $name [list $name]
+        }
+        mim {
+            set area [expr {[dict get $size w] * [dict get $size l]}]
+            set plates [fingers $area [expr {$mim_side * $mim_side}]]
+            set side [expr {round(sqrt($area / $plates) * 200) / 200.0}]
+            set list {}
+            for {set k 1} {$k <= $plates} {incr k} {
+                lappend list [generate ${name}_$k sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
+            }
+            dict set instances $name $list
+        }
+    }
+}
+
+# ---- array order: dummies, Rs and Rd outside, groups mirrored ------
+set order {}
+set counts {}
+foreach entry $units {
+    dict incr counts [lindex $entry 3]
+}
+set pairs {}
+set total_pairs 0
+foreach group {r2 r3 t3 t2 t1 t0} {
+    dict set pairs $group [expr {[dict get $counts $group] / 2}]
+    incr total_pairs [dict get $pairs $group]
+}
+set half {}
+set given [dict create r2 0 r3 0 t3 0 t2 0 t1 0 t0 0]
+for {set slot 1} {$slot <= $total_pairs} {incr slot} {
+    set best ""
+    set most -1e9
+    foreach group {r2 r3 t3 t2 t1 t0} {
+        set want [expr {[dict get $pairs $group] * $slot / double($total_pairs) - [dict get $given $group]}]
+        if {$want > $most && [dict get $given $group] < [dict get $pairs $group]} {
+            set most $want
+            set best $group
+        }
+    }
+    dict incr given $best
+    lappend half $best
+}
+set middle {}
+foreach group {r2 r3 t3 t2 t1 t0} {
+    if {[dict get $counts $group] % 2} { lappend middle $group }
+}
+set centroid [concat [lreverse $half] $middle $half]
+set order [concat {rs rs dummy} $centroid {dummy rd}]
+
+# each group's units in chain order, left to right
+set queue {}
+foreach entry $units {
+    dict lappend queue [lindex $entry 3] $entry
+}
+set array_units {}
+foreach slot $order {
+    if {$slot eq "dummy"} {
+        lappend array_units [list dummy vssa vssa dummy]
+    } else {
+        lappend array_units [lindex [dict get $queue $slot] 0]
+        dict set queue $slot [lrange [dict get $queue $slot] 1 end]
+    }
+}
+generate array sky130_fd_pr__res_high_po_0p69 [list l $unit_l nx [llength $array_units] viagl 100]
+dict set instances array [list array]
+dict set devices array [dict create kind array nets {} size {}]
+
+# ================================================================
+# Placement
+# ================================================================
+proc class_of {inst} {
+    global devices
+    set name [regsub {_\d+$} $inst ""]
+    if {![dict exists $devices $name]} { set name $inst }
+    set kind [dict get $devices $name kind]
+    if {$kind eq "pfet"} { return "pfet:[lindex [dict get $devices $name nets] 3]" }
+    return $kind
+}
+
+proc spacing {left right} {
+    global gap gap_well gap_nwell gap_dnw gap_mim
+    if {$left eq "" } { return 0 }
+    if {$left eq "dnw" || $right eq "dnw"} { return $gap_dnw }
+    set lp [string match pfet:* $left]
+    set rp [string match pfet:* $right]
+    if {$lp && $rp} { return [expr {$left eq $right ? 0 : $gap_well}] }
+    if {$lp || $rp} { return $gap_nwell }
+    if {$left eq "mim" && $right eq "mim"} { return $gap_mim }
+    return $gap
+}
+
+# Items of a row: {instances class width height}, a deep n-well group
+# holding its own devices side by side.
+proc items_of {row} {
+    global instances made gap dnw_inside dnw_ring
+    set items {}
+    foreach entry $row {
+        if {[lindex $entry 0] eq "dnw"} {
+            set members [lrange $entry 1 end]
+            set w 0
+            set h 0
+            foreach name $members {
+                set m [dict get $made $name]
+                set w [expr {$w + [dict get $m w] + $gap}]
+                set h [expr {max($h, [dict get $m h])}]
+            }
+            set w [expr {$w - $gap + 2 * ($dnw_inside + $dnw_ring)}]
+            set h [expr {$h + 2 * ($dnw_inside + $dnw_ring)}]
+            lappend items [list $members dnw $w $h]
+        } else {
+            foreach inst [dict get $instances $entry] {
+                set m [dict get $made $inst]
+                lappend items [list [list $inst] [class_of $inst] [dict get $m w] [dict get $m h]]
+            }
+        }
+    }
+    return $items
+}
+
+proc place {inst x y} {
+    global made
+    set m [dict get $made $inst]
+    set dx [expr {$x - [dict get $m x1]}]
+    set dy [expr {$y - [dict get $m y1]}]
+    select cell $inst
+    if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
+    if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
+    dict set made $inst dx $dx
+    dict set made $inst dy [expr {[dict get $m dy] + $dy}]
+}
+
+# wrap each row at row_width
+set lines {}
+foreach row $rows {
+    set line {}
+    set x 0
+    set last ""
+    foreach item [items_of $row] {
+        lassign $item members class w h
+        set x [expr {$x + [spacing $last $class]}]
+        if {$x + $w > $row_width && [llength $line]} {
+            lappend lines $line
+            set line {}
+            set x 0
+        }
+        lappend line $item
+        set x [expr {$x + $w}]
+        set last $class
+    }
+    lappend lines $line
+}
+
+# ================================================================
+# Pins
+# ================================================================
+# A pin is {net x y how lo hi}: how is via (metal1 pad from lo to hi,
+# rises on metal2),
+# jog (resistor bottom head, steps right before rising), dnw (n-well
+# ring tap on li) or m4 (MIM plate, rises on metal4).
+proc to_parent {inst x y} {
+    global made
+    set m [dict get $made $inst]
+    set fixed [dict get [read_cell [dict get $m cell]] fixed]
+    return [list [expr {$x - [lindex $fixed 0] + [dict get $m dx]}] [expr {$y - [lindex $fixed 1] + [dict get $m dy]}]]
+}
+
+proc by_x {rects} {
+    return [lsort -integer -index 0 $rects]
+}
+
+proc pins_of {inst} {
+    global devices made array_units
+    set name [regsub {_\d+$} $inst ""]
+    if {![dict exists $devices $name] || $inst eq "array"} { set name $inst }
+    set kind [dict get $devices $name kind]
+    set nets [dict get $devices $name nets]
+    set r [read_cell [dict get $made $inst cell]]
+    set pins {}
+    if {$kind in {nfet pfet}} {
+        lassign $nets d g s b
+        set diffc [concat [layer $r mvndiffc] [layer $r mvpdiffc]]
+        set taps [concat [layer $r mvpsubdiffcont] [layer $r mvnsubdiffcont]]
+        set stripes {}
+        set gates {}
+        set legs {}
+        foreach v [dict get $r viali] {
+            if {[touching $v [layer $r polycont]]} { lappend gates $v
+            } elseif {[touching $v $diffc]} { lappend stripes $v
+            } elseif {[touching $v $taps]} { lappend legs $v }
+        }
+        set k 0
+        foreach v [by_x $stripes] {
+            lassign $v x1 y1 x2 y2
+            lappend pins [list [expr {$k % 2 ? $s : $d}] {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+            incr k
+        }
+        foreach v $gates {
+            lassign $v x1 y1 x2 y2
+            lappend pins [list $g {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] via -26 80]
+        }
+        set leg [lindex [by_x $legs] 0]
+        lassign $leg x1 y1 x2 y2
+        lappend pins [list $b {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+    } elseif {$kind in {res array}} {
+        set heads {}
+        set legs {}
+        foreach v [dict get $r viali] {
+            if {[touching $v [layer $r xpolycontact]]} { lappend heads $v
+            } elseif {[touching $v [layer $r psubdiffcont]]} { lappend legs $v }
+        }
+        set tops {}
+        set bottoms {}
+        foreach v [by_x $heads] {
+            if {[lindex $v 1] > 0} { lappend tops $v } else { lappend bottoms $v }
+        }
+        set n [llength $tops]
+        set jog [expr {$n > 1 ? [even [expr {([lindex $tops 1 0] - [lindex $tops 0 0]) / 2.0}]] : 90}]
+        for {set k 0} {$k < $n} {incr k} {
+            if {$kind eq "array"} {
+                lassign [lindex $array_units $k] unit bottom top
+            } else {
+                lassign $nets a b
+                set lo [expr {$k == 0 ? $a : "$name.$k"}]
+                set hi [expr {$k == $n - 1 ? $b : "$name.[expr {$k + 1}]"}]
+                if {$k % 2} { set top $lo; set bottom $hi } else { set top $hi; set bottom $lo }
+            }
+            lassign [lindex $tops $k] x1 y1 x2 y2
+            lappend pins [list $top {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] via -60 60]
+            lassign [lindex $bottoms $k] x1 y1 x2 y2
+            lappend pins [list $bottom {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] jog -60 60 $jog]
+        }
+        lassign [lindex [by_x $legs] 0] x1 y1 x2 y2
+        lappend pins [list vssa {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+    } else {
+        lassign $nets top bottom
+        lassign [lindex [dict get $r mimcapcontact] 0] x1 y1 x2 y2
+        foreach v [dict get $r mimcapcontact] {
+            set x1 [expr {min($x1, [lindex $v 0])}]
+            set x2 [expr {max($x2, [lindex $v 2])}]
+            set y2 [expr {max($y2, [lindex $v 3])}]
+        }
+        lappend pins [list $top {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 100}]] m4]
+        lassign [lindex [dict get $r via3] 0] x1 y1 x2 y2
+        lappend pins [list $bottom {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 100}]] m4]
+    }
+    return $pins
+}
+
+# ================================================================
+# Rows and channels
+# ================================================================
+# Each row is first placed at a height of its own: its pins fix the
+# tracks of the channel above it, and the tracks fix where the next
+# row starts. Magic drops a cell moved exactly onto a copy of itself.
+writeall force
+proc has_class {line pattern} {
+    foreach item $line { if {[string match $pattern [lindex $item 1]]} { return 1 } }
+    return 0
+}
+
+set channels {}
+set width 0
+foreach line $lines {
+    set base [expr {400000 + 300000 * [llength $channels]}]
+    set x 0
+    set last ""
+    set height 0
+    set pins {}
+    set wells {}
+    foreach item $line {
+        lassign $item members class w h
+        set x [expr {$x + [spacing $last $class]}]
+        if {$class eq "dnw"} {
+            set inner [expr {$dnw_inside + $dnw_ring}]
+            set cx [expr {$x + $inner}]
+            foreach name $members {
+                place $name $cx [expr {$base + $inner}]
+                set cx [expr {$cx + [dict get $made $name w] + $gap}]
+                lappend pins {*}[pins_of $name]
+            }
+            set well [list [expr {$x + $dnw_ring}] [expr {$base + $dnw_ring}] [expr {$x + $w - $dnw_ring}] [expr {$base + $h - $dnw_ring}]]
+            lappend wells $well
+            lappend pins [list vdda [expr {[lindex $well 0] + 150}] [expr {[lindex $well 3] + 6}] dnw -60 60]
+        } else {
+            place [lindex $members 0] $x $base
+            lappend pins {*}[pins_of [lindex $members 0]]
+        }
+        set x [expr {$x + $w}]
+        set last $class
+        set height [expr {max($height, $h)}]
+    }
+    set width [expr {max($width, $x)}]
+    lappend channels [dict create pins $pins height $height line $line wells $wells temp $base]
+}
+
+# ---- nets that need a trunk ----------------------------------------
+set reach {}
+set index 0
+foreach channel $channels {
+    foreach pin [dict get $channel pins] {
+        set net [lindex $pin 0]
+        if {![dict exists $reach $net] || [lindex [dict get $reach $net] end] != $index} {
+            dict lappend reach $net $index
+        }
+    }
+    incr index
+}
+set trunks {}
+set slot 0
+foreach net [lsort [dict keys $reach]] {
+    if {[llength [dict get $reach $net]] > 1} {
+        dict set trunks $net [expr {-200 - $slot * $trunk_pitch}]
+        incr slot
+    }
+}
+
+# ---- tracks: left-edge packing in each channel ---------------------
+proc pin_x {pin} {
+    if {[lindex $pin 3] eq "jog"} { return [expr {[lindex $pin 1] + [lindex $pin 6]}] }
+    return [lindex $pin 1]
+}
+
+set index 0
+foreach channel $channels {
+    set spans {}
+    foreach pin [dict get $channel pins] {
+        set net [lindex $pin 0]
+        set x [pin_x $pin]
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set list {}
+    foreach {net span} $spans {
+        lassign $span lo hi
+        if {[dict exists $trunks $net]} { set lo [dict get $trunks $net] }
+        set lo [expr {$lo - 60}]
+        set hi [expr {max($hi + 60, $lo + 200)}]
+        lappend list [list $net $lo $hi]
+    }
+    set ends {}
+    set slots {}
+    foreach span [lsort -integer -index 1 $list] {
+        lassign $span net lo hi
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] + 80 > $lo} { incr row }
+        if {$row == [llength $ends]} { lappend ends $hi } else { lset ends $row $hi }
+        dict set slots $net [list $row $lo $hi]
+    }
+    dict set channel count [llength $ends]
+    dict set channel slots $slots
+    lset channels $index $channel
+    incr index
+}
+
+# ---- rows to their heights -----------------------------------------
+set y 0
+set previous {}
+set index 0
+foreach channel $channels {
+    set line [dict get $channel line]
+    if {$index} {
+        set need $row_gap
+        if {[has_class $line dnw] || [has_class $previous dnw]} { set need $row_gap_dnw }
+        set y [expr {max($y + $margin, $top + $need)}]
+    }
+    set shift [expr {$y - [dict get $channel temp]}]
+    foreach item $line {
+        foreach name [lindex $item 0] {
+            select cell $name
+            move s [expr {-$shift}]i
+            dict set made $name dy [expr {[dict get $made $name dy] + $shift}]
+        }
+    }
+    foreach well [dict get $channel wells] {
+        lassign $well x1 y1 x2 y2
+        box values $x1 [expr {$y1 + $shift}] $x2 [expr {$y2 + $shift}]
+        sky130::mvdeep_nwell_draw
+    }
+    set moved {}
+    foreach pin [dict get $channel pins] {
+        lset pin 2 [expr {[lindex $pin 2] + $shift}]
+        lappend moved $pin
+    }
+    dict set channel pins $moved
+    set top [expr {$y + [dict get $channel height]}]
+    dict set channel base [expr {$top + $margin}]
+    lset channels $index $channel
+    set y [expr {$top + $margin + [dict get $channel count] * $pitch}]
+    set previous $line
+    incr index
+}
+set height $y
+foreach inst {xin_xmb xin_xmt4 xin_xm1 xsw3 xin_xra xc1a_1} { puts "DIM $inst [dict get $made $inst]" }
+foreach channel $channels { puts "ROW [lmap i [dict get $channel line] {lindex $i 0}] items, height [expr {[dict get $channel height] * 0.005}] um, tracks [dict get $channel count]" }
+
+# ================================================================
+# Wiring
+# ================================================================
+set track_ys {}
+foreach channel $channels {
+    set slots [dict get $channel slots]
+    # ---- tracks ----
+    foreach {net slot} $slots {
+        lassign $slot row lo hi
+        set ty [expr {[dict get $channel base] + $row * $pitch + $track_w / 2}]
+        paint_box m3 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
+        dict lappend track_ys $net $ty
+        if {[dict exists $trunks $net]} {
+            square via2 [dict get $trunks $net] $ty $via2
+        }
+    }
+    # ---- pins up to their tracks ----
+    foreach pin [dict get $channel pins] {
+        lassign $pin net x y how lo hi extra
+        set ty [expr {[dict get $channel base] + [lindex [dict get $slots $net] 0] * $pitch + $track_w / 2}]
+        switch $how {
+            via {
+                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
+                square via1 $x $y $via1
+                paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
+                square via2 $x $ty $via2
+            }
+            jog {
+                set xj [expr {$x + $extra}]
+                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
+                square via1 $x $y $via1
+                paint_box m2 [expr {$x - $via1 / 2}] [expr {$y - $via1 / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1 / 2}]
+                paint_box m2 [expr {$xj - $stub2 / 2}] $y [expr {$xj + $stub2 / 2}] $ty
+                square via2 $xj $ty $via2
+            }
+            dnw {
+                square mcon $x $y 34
+                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
+                square via1 $x $y $via1
+                paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
+                square via2 $x $ty $via2
+            }
+            m4 {
+                paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] [expr {$ty + $via3 / 2}]
+                square via3 $x $ty $via3
+            }
+        }
+    }
+}
+
+# ---- trunks ----------------------------------------------------------
+foreach {net x} $trunks {
+    set ys [lsort -integer [dict get $track_ys $net]]
+    paint_box m2 [expr {$x - $stub2 / 2}] [expr {[lindex $ys 0] - $via2 / 2}] [expr {$x + $stub2 / 2}] [expr {[lindex $ys end] + $via2 / 2}]
+}
+
+# ================================================================
+# Ports
+# ================================================================
+set number 0
+foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
+    incr number
+    set ty [lindex [dict get $track_ys $port] 0]
+    foreach channel $channels {
+        if {[dict exists [dict get $channel slots] $port]} {
+            set lo [lindex [dict get [dict get $channel slots] $port] 1]
+            break
+        }
+    }
+    set x [expr {$lo + 100}]
+    box values $x $ty $x $ty
+    label $port c m3
+    port make $number
+}
+
+# ================================================================
+# Output
+# ================================================================
+select top cell
+puts "cmult: [expr {($width + 200 + [dict size $trunks] * $trunk_pitch) * 0.005}] x [expr {$height * 0.005}] um, [llength [dict keys $made]] generated cells, [dict size $trunks] trunks"
+save cmult
+writeall force
+gds write cmult.gds
+if {![info exists ::debug]} { quit -noprompt }
