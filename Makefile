@@ -47,3 +47,18 @@ lock:
 
 clean:
 	rm -rf build
+
+# ---- drawn multiplier ----------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+.PHONY: layout
+
+# The generators write every device beside the top cell, so the folder
+# is emptied first.
+layout:
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	python3 layout/estimate.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmult.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep '^cmult:' $(LAYOUT_DIR)/magic.log
+	@test -s $(LAYOUT_DIR)/cmult.gds

@@ -179,12 +179,12 @@ set dnw_ring    110     ;# n-well ring outside the deep n-well
 set row_gap     400
 set row_gap_dnw 1040
 set margin      100     ;# row top to first track
+set margin_mim  300     ;# MIM to unrelated metal3, 1.34 um
 set pitch       140     ;# track pitch
-set track_w     68
+set track_w     76
 set trunk_pitch 120
-set via1        52
-set via2        56
-set via3        64
+set via1_pad    64      ;# 0.085 um round the via1 cut
+set via2_pad    74      ;# 0.085 um round the via2 cut
 set stub2       28
 set stub4       68
 
@@ -481,16 +481,16 @@ proc pins_of {inst} {
         set k 0
         foreach v [by_x $stripes] {
             lassign $v x1 y1 x2 y2
-            lappend pins [list [expr {$k % 2 ? $s : $d}] {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+            lappend pins [list [expr {$k % 2 ? $s : $d}] {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
             incr k
         }
         foreach v $gates {
             lassign $v x1 y1 x2 y2
-            lappend pins [list $g {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] via -26 80]
+            lappend pins [list $g {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] via -26 80]
         }
         set leg [lindex [by_x $legs] 0]
         lassign $leg x1 y1 x2 y2
-        lappend pins [list $b {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+        lappend pins [list $b {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
     } elseif {$kind in {res array}} {
         set heads {}
         set legs {}
@@ -515,12 +515,12 @@ proc pins_of {inst} {
                 if {$k % 2} { set top $lo; set bottom $hi } else { set top $hi; set bottom $lo }
             }
             lassign [lindex $tops $k] x1 y1 x2 y2
-            lappend pins [list $top {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] via -60 60]
+            lappend pins [list $top {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] via -60 60]
             lassign [lindex $bottoms $k] x1 y1 x2 y2
-            lappend pins [list $bottom {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [even [expr {($y1 + $y2) / 2.0}]]] jog -60 60 $jog]
+            lappend pins [list $bottom {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] jog -60 60 $jog]
         }
         lassign [lindex [by_x $legs] 0] x1 y1 x2 y2
-        lappend pins [list vssa {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 50}]] via -60 50]
+        lappend pins [list vssa {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
     } else {
         lassign $nets top bottom
         lassign [lindex [dict get $r mimcapcontact] 0] x1 y1 x2 y2
@@ -529,9 +529,9 @@ proc pins_of {inst} {
             set x2 [expr {max($x2, [lindex $v 2])}]
             set y2 [expr {max($y2, [lindex $v 3])}]
         }
-        lappend pins [list $top {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 100}]] m4]
+        lappend pins [list $top {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 100}]] m4]
         lassign [lindex [dict get $r via3] 0] x1 y1 x2 y2
-        lappend pins [list $bottom {*}[to_parent $inst [even [expr {($x1 + $x2) / 2.0}]] [expr {$y2 - 100}]] m4]
+        lappend pins [list $bottom {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 100}]] m4]
     }
     return $pins
 }
@@ -655,7 +655,8 @@ foreach channel $channels {
     if {$index} {
         set need $row_gap
         if {[has_class $line dnw] || [has_class $previous dnw]} { set need $row_gap_dnw }
-        set y [expr {max($y + $margin, $top + $need)}]
+        set clear [expr {[has_class $line mim] ? $margin_mim : $margin}]
+        set y [expr {max($y + $clear, $top + $need)}]
     }
     set shift [expr {$y - [dict get $channel temp]}]
     foreach item $line {
@@ -677,9 +678,10 @@ foreach channel $channels {
     }
     dict set channel pins $moved
     set top [expr {$y + [dict get $channel height]}]
-    dict set channel base [expr {$top + $margin}]
+    set clear [expr {[has_class $line mim] ? $margin_mim : $margin}]
+    dict set channel base [expr {$top + $clear}]
     lset channels $index $channel
-    set y [expr {$top + $margin + [dict get $channel count] * $pitch}]
+    set y [expr {$top + $clear + [dict get $channel count] * $pitch}]
     set previous $line
     incr index
 }
@@ -690,6 +692,28 @@ foreach channel $channels { puts "ROW [lmap i [dict get $channel line] {lindex $
 # ================================================================
 # Wiring
 # ================================================================
+# Metal first, then the cuts: paint laid over a cut in Magic replaces it.
+set cuts {}
+proc cut {layer x y} {
+    global cuts
+    lappend cuts [list $layer $x $y]
+}
+
+# metal1 pad from lo to hi, a via1 and its metal2 pad
+proc via1_at {x y lo hi} {
+    global via1_pad
+    set h [expr {$via1_pad / 2}]
+    paint_box m1 [expr {$x - $h}] [expr {$y + min($lo, -$h)}] [expr {$x + $h}] [expr {$y + max($hi, $h)}]
+    square m2 $x $y $via1_pad
+    cut via1 $x $y
+}
+
+proc via2_at {x y} {
+    global via2_pad
+    square m2 $x $y $via2_pad
+    cut via2 $x $y
+}
+
 set track_ys {}
 foreach channel $channels {
     set slots [dict get $channel slots]
@@ -700,7 +724,7 @@ foreach channel $channels {
         paint_box m3 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
         dict lappend track_ys $net $ty
         if {[dict exists $trunks $net]} {
-            square via2 [dict get $trunks $net] $ty $via2
+            via2_at [dict get $trunks $net] $ty
         }
     }
     # ---- pins up to their tracks ----
@@ -709,29 +733,26 @@ foreach channel $channels {
         set ty [expr {[dict get $channel base] + [lindex [dict get $slots $net] 0] * $pitch + $track_w / 2}]
         switch $how {
             via {
-                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
-                square via1 $x $y $via1
+                via1_at $x $y $lo $hi
                 paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                square via2 $x $ty $via2
+                via2_at $x $ty
             }
             jog {
                 set xj [expr {$x + $extra}]
-                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
-                square via1 $x $y $via1
-                paint_box m2 [expr {$x - $via1 / 2}] [expr {$y - $via1 / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1 / 2}]
+                via1_at $x $y $lo $hi
+                paint_box m2 $x [expr {$y - $via1_pad / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1_pad / 2}]
                 paint_box m2 [expr {$xj - $stub2 / 2}] $y [expr {$xj + $stub2 / 2}] $ty
-                square via2 $xj $ty $via2
+                via2_at $xj $ty
             }
             dnw {
-                square mcon $x $y 34
-                paint_box m1 [expr {$x - $via1 / 2}] [expr {$y + $lo}] [expr {$x + $via1 / 2}] [expr {$y + $hi}]
-                square via1 $x $y $via1
+                cut mcon $x $y
+                via1_at $x $y $lo $hi
                 paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                square via2 $x $ty $via2
+                via2_at $x $ty
             }
             m4 {
-                paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] [expr {$ty + $via3 / 2}]
-                square via3 $x $ty $via3
+                paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] [expr {$ty + 40}]
+                cut via3 $x $ty
             }
         }
     }
@@ -740,7 +761,13 @@ foreach channel $channels {
 # ---- trunks ----------------------------------------------------------
 foreach {net x} $trunks {
     set ys [lsort -integer [dict get $track_ys $net]]
-    paint_box m2 [expr {$x - $stub2 / 2}] [expr {[lindex $ys 0] - $via2 / 2}] [expr {$x + $stub2 / 2}] [expr {[lindex $ys end] + $via2 / 2}]
+    paint_box m2 [expr {$x - $stub2 / 2}] [lindex $ys 0] [expr {$x + $stub2 / 2}] [lindex $ys end]
+}
+
+# ---- cuts --------------------------------------------------------------
+foreach entry $cuts {
+    lassign $entry layer x y
+    square $layer $x $y [dict get {mcon 34 via1 52 via2 56 via3 64} $layer]
 }
 
 # ================================================================
