@@ -148,26 +148,31 @@ foreach {group first last count prefix} {
 # {dnw A B} is an isolated p-well in its own deep n-well.
 set rows {
     {array}
+    {xin_xrpy xin_xrny}
+    {xin_xrpx xin_xrnx}
+    {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno}
     {xsw3 xsw2 xsw1 xsw0 xin_xra xin_xrz xout_xrz}
     {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx}
     {{dnw xin_xm1 xin_xm2} {dnw xin_xm5} {dnw xin_xm6 xin_xm7}}
     {xin_xm3 xin_xm4 xin_xmpy xin_xmpx xin_xm8 xin_xm9 xin_xm10}
-    {xin_xrpy xin_xrny xin_xrpx xin_xrnx}
-    {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno}
     {xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
     {{dnw xout_xm1 xout_xm2} {dnw xout_xm5} {dnw xout_xm6 xout_xm7}}
     {xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
-    {xc1a xc1b xc1c xc1d xcd1}
-    {xin_xca xin_xcc xin_xcpy xin_xcny xin_xcpx xin_xcnx xc2 xcn}
-    {xout_xca xout_xcc xout_xcpy xout_xcny xout_xcpi xout_xcni xout_xcpd xout_xcpo xout_xcnd xout_xcno}
+}
+
+# MIM plates are laid over the rows in this order, as tall as each row.
+set mims {
+    xc1a xc1b xc1c xc1d xcd1 xcn xc2
+    xin_xcpy xin_xcny xin_xcpx xin_xcnx xin_xca xin_xcc
+    xout_xcpy xout_xcny xout_xcpi xout_xcni xout_xcpd xout_xcpo xout_xcnd xout_xcno xout_xca xout_xcc
 }
 
 # ================================================================
 # Rules, in internal units
 # ================================================================
-set row_width   20000   ;# 100 um, wider rows wrap
+set row_width   18000   ;# 90 um, wider rows wrap
 set finger_max  10.0    ;# um of MOS width per finger
-set res_finger  50.0    ;# um of poly per resistor finger
+set res_finger  26.0    ;# um of poly per resistor finger, rows near 31 um
 set mim_side    30.0    ;# the generator's largest plate
 set gap         100     ;# device to device
 set gap_well    400     ;# n-wells on different nets
@@ -180,9 +185,9 @@ set row_gap     400
 set row_gap_dnw 1040
 set margin      100     ;# row top to first track
 set margin_mim  300     ;# MIM to unrelated metal3, 1.34 um
-set pitch       140     ;# track pitch
+set pitch       136     ;# track pitch
 set track_w     76
-set trunk_pitch 120
+set trunk_pitch 80
 set via1_pad    64      ;# 0.085 um round the via1 cut
 set via2_pad    74      ;# 0.085 um round the via2 cut
 set stub2       28
@@ -233,6 +238,7 @@ proc read_cell {cell} {
     if {[dict exists $shapes $cell]} { return [dict get $shapes $cell] }
     set found {}
     set layer ""
+    if {![file exists $cell.mag]} { writeall force }
     set file [open $cell.mag]
     foreach line [split [read $file] "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
@@ -291,14 +297,7 @@ foreach {name spec} $devices {
             dict set instances $name [list $name]
         }
         mim {
-            set area [expr {[dict get $size w] * [dict get $size l]}]
-            set plates [fingers $area [expr {$mim_side * $mim_side}]]
-            set side [expr {round(sqrt($area / $plates) * 200) / 200.0}]
-            set list {}
-            for {set k 1} {$k <= $plates} {incr k} {
-                lappend list [generate ${name}_$k sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]]
-            }
-            dict set instances $name $list
+            dict set instances $name {}
         }
     }
 }
@@ -581,6 +580,53 @@ foreach line $lines {
     }
     set width [expr {max($width, $x)}]
     lappend channels [dict create pins $pins height $height line $line wells $wells temp $base]
+}
+
+# ---- MIM plates over the rows ----------------------------------------
+# Each plate is as tall as its row allows and its width takes the rest
+# of the area; only the area is compared, so a capacitor may be cut into
+# plates in several rows. The generator's box is 0.4 um taller and
+# 1.86 um wider than its plate.
+proc um {units} { return [expr {$units * 0.005}] }
+set queue {}
+foreach name $mims {
+    set size [dict get $devices $name size]
+    lappend queue [list $name [expr {[dict get $size w] * [dict get $size l]}]]
+}
+set plate_count 0
+set index 0
+foreach channel $channels {
+    set rise [expr {min($mim_side, [um [dict get $channel height]] - 0.5)}]
+    set x 0
+    set plates {}
+    while {[llength $queue] && $rise >= 8.0} {
+        lassign [lindex $queue 0] name area
+        set room [expr {min($mim_side, [um [expr {$width - $x}]] - 1.9)}]
+        if {$room < 3.0} { break }
+        set wide [expr {$area / $rise}]
+        if {$wide > $room} {
+            set wide [expr {min($room, $wide - 3.0)}]
+        }
+        set wide [expr {round($wide * 100) / 100.0}]
+        set area [expr {$area - $wide * $rise}]
+        if {$area < 0.5} {
+            set queue [lrange $queue 1 end]
+        } else {
+            lset queue 0 1 $area
+        }
+        set inst ${name}_[incr plate_count]
+        generate $inst sky130_fd_pr__cap_mim_m3_1 [list w $wide l $rise wmax $mim_side lmax $mim_side]
+        set m [dict get $made $inst]
+        place $inst $x [expr {[dict get $channel temp] + [dict get $channel height] - [dict get $m h]}]
+        dict set channel pins [concat [dict get $channel pins] [pins_of $inst]]
+        dict set channel line [concat [dict get $channel line] [list [list [list $inst] mim [dict get $m w] [dict get $m h]]]]
+        set x [expr {$x + [dict get $m w] + $gap_mim}]
+    }
+    lset channels $index $channel
+    incr index
+}
+if {[llength $queue]} {
+    error "MIM left over the rows: $queue"
 }
 
 # ---- nets that need a trunk ----------------------------------------
