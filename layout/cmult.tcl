@@ -150,14 +150,14 @@ set rows {
     {array}
     {xin_xrpy xin_xrny}
     {xin_xrpx xin_xrnx}
-    {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno}
-    {xsw3 xsw2 xsw1 xsw0 xin_xra xin_xrz xout_xrz}
-    {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx}
+    {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno
+     xin_xra xin_xrz xout_xrz xsw3 xsw2 xsw1 xsw0}
+    {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx
+     xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
     {{dnw xin_xm1 xin_xm2} {dnw xin_xm5} {dnw xin_xm6 xin_xm7}}
-    {xin_xm3 xin_xm4 xin_xmpy xin_xmpx xin_xm8 xin_xm9 xin_xm10}
-    {xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
     {{dnw xout_xm1 xout_xm2} {dnw xout_xm5} {dnw xout_xm6 xout_xm7}}
-    {xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
+    {xin_xm3 xin_xm4 xin_xmpy xin_xmpx xin_xm8 xin_xm9 xin_xm10
+     xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
 }
 
 # MIM plates are laid over the rows in this order, as tall as each row.
@@ -170,7 +170,7 @@ set mims {
 # ================================================================
 # Rules, in internal units
 # ================================================================
-set row_width   18000   ;# 90 um, wider rows wrap
+set row_width   20000   ;# 100 um, wider rows wrap
 set finger_max  10.0    ;# um of MOS width per finger
 set res_finger  26.0    ;# um of poly per resistor finger, rows near 31 um
 set mim_side    30.0    ;# the generator's largest plate
@@ -579,7 +579,7 @@ foreach line $lines {
         set height [expr {max($height, $h)}]
     }
     set width [expr {max($width, $x)}]
-    lappend channels [dict create pins $pins height $height line $line wells $wells temp $base]
+    lappend channels [dict create pins $pins height $height line $line wells $wells temp $base right $x]
 }
 
 # ---- MIM plates over the rows ----------------------------------------
@@ -641,12 +641,26 @@ foreach channel $channels {
     }
     incr index
 }
+# A net's trunk stands left or right of the rows, on the side nearer
+# the middle of its pins, so that left and right tracks can share a row.
+set centres {}
+foreach channel $channels {
+    foreach pin [dict get $channel pins] {
+        dict lappend centres [lindex $pin 0] [lindex $pin 1]
+    }
+}
 set trunks {}
-set slot 0
+set sides {left 0 right 0}
 foreach net [lsort [dict keys $reach]] {
-    if {[llength [dict get $reach $net]] > 1} {
-        dict set trunks $net [expr {-200 - $slot * $trunk_pitch}]
-        incr slot
+    if {[llength [dict get $reach $net]] < 2} { continue }
+    set xs [dict get $centres $net]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    if {$mean < $width / 2} {
+        dict set trunks $net [expr {-200 - [dict get $sides left] * $trunk_pitch}]
+        dict incr sides left
+    } else {
+        dict set trunks $net [expr {$width + 200 + [dict get $sides right] * $trunk_pitch}]
+        dict incr sides right
     }
 }
 
@@ -672,7 +686,10 @@ foreach channel $channels {
     set list {}
     foreach {net span} $spans {
         lassign $span lo hi
-        if {[dict exists $trunks $net]} { set lo [dict get $trunks $net] }
+        if {[dict exists $trunks $net]} {
+            set lo [expr {min($lo, [dict get $trunks $net])}]
+            set hi [expr {max($hi, [dict get $trunks $net])}]
+        }
         set lo [expr {$lo - 60}]
         set hi [expr {max($hi + 60, $lo + 200)}]
         lappend list [list $net $lo $hi]
@@ -733,7 +750,7 @@ foreach channel $channels {
 }
 set height $y
 foreach inst {xin_xmb xin_xmt4 xin_xm1 xsw3 xin_xra xc1a_1} { puts "DIM $inst [dict get $made $inst]" }
-foreach channel $channels { puts "ROW [lmap i [dict get $channel line] {lindex $i 0}] items, height [expr {[dict get $channel height] * 0.005}] um, tracks [dict get $channel count]" }
+foreach channel $channels { puts "ROW [llength [dict get $channel line]] items, width [dict get $channel right], height [expr {[dict get $channel height] * 0.005}] um, tracks [dict get $channel count]" }
 
 # ================================================================
 # Wiring
@@ -839,7 +856,7 @@ foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
 # Output
 # ================================================================
 select top cell
-puts "cmult: [expr {($width + 200 + [dict size $trunks] * $trunk_pitch) * 0.005}] x [expr {$height * 0.005}] um, [llength [dict keys $made]] generated cells, [dict size $trunks] trunks"
+puts "cmult: [expr {($width + 400 + [dict size $trunks] * $trunk_pitch) * 0.005}] x [expr {$height * 0.005}] um, [llength [dict keys $made]] generated cells, [dict size $trunks] trunks"
 save cmult
 writeall force
 gds write cmult.gds
