@@ -145,13 +145,14 @@ foreach {group first last count prefix} {
 # ================================================================
 # Rows, bottom up
 # ================================================================
-# {dnw A B} is an isolated p-well in its own deep n-well.
+# {dnw A B} is an isolated p-well in its own deep n-well. Rows go in
+# pairs, the second of each pair facing down onto the first.
 set rows {
-    {array}
     {xin_xrpy xin_xrny}
     {xin_xrpx xin_xrnx}
     {xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno
      xin_xra xin_xrz xout_xrz xsw3 xsw2 xsw1 xsw0}
+    {array}
     {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx
      xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
     {{dnw xin_xm1 xin_xm2} {dnw xin_xm5} {dnw xin_xm6 xin_xm7}}
@@ -170,7 +171,6 @@ set mims {
 # ================================================================
 # Rules, in internal units
 # ================================================================
-set row_width   20000   ;# 100 um, wider rows wrap
 set finger_max  10.0    ;# um of MOS width per finger
 set res_finger  26.0    ;# um of poly per resistor finger, rows near 31 um
 set mim_side    30.0    ;# the generator's largest plate
@@ -276,6 +276,18 @@ proc fingers {total most} {
     return [expr {int(ceil($total / $most - 1e-9))}]
 }
 
+# MOS of a down row take their gate contacts at the bottom.
+set faces {}
+set index 0
+foreach row $rows {
+    foreach entry $row {
+        foreach name [expr {[lindex $entry 0] eq "dnw" ? [lrange $entry 1 end] : [list $entry]}] {
+            dict set faces $name [expr {$index % 2 == 0}]
+        }
+    }
+    incr index
+}
+
 set instances {}   ;# device: list of instances
 foreach {name spec} $devices {
     set kind [dict get $spec kind]
@@ -284,8 +296,9 @@ foreach {name spec} $devices {
         nfet - pfet {
             set nf [fingers [dict get $size w] $finger_max]
             set w [expr {[dict get $size w] / double($nf)}]
+            set up [dict get $faces $name]
             generate $name sky130_fd_pr__${kind}_g5v0d10v5 \
-                [list w $w l [dict get $size l] nf $nf botc 0 viagl 100]
+                [list w $w l [dict get $size l] nf $nf topc $up botc [expr {!$up}] viagl 100]
             dict set instances $name [list $name]
         }
         res {
@@ -359,11 +372,16 @@ dict set devices array [dict create kind array nets {} size {}]
 # ================================================================
 proc class_of {inst} {
     global devices
-    set name [regsub {_\d+$} $inst ""]
-    if {![dict exists $devices $name]} { set name $inst }
+    set name [base_name $inst]
     set kind [dict get $devices $name kind]
     if {$kind eq "pfet"} { return "pfet:[lindex [dict get $devices $name nets] 3]" }
     return $kind
+}
+
+proc base_name {inst} {
+    global devices
+    if {[dict exists $devices $inst]} { return $inst }
+    return [regsub {_\d+$} $inst ""]
 }
 
 proc spacing {left right} {
@@ -414,38 +432,20 @@ proc place {inst x y} {
     select cell $inst
     if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
     if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
-    dict set made $inst dx $dx
+    dict set made $inst dx [expr {[dict get $m dx] + $dx}]
     dict set made $inst dy [expr {[dict get $m dy] + $dy}]
-}
-
-# wrap each row at row_width
-set lines {}
-foreach row $rows {
-    set line {}
-    set x 0
-    set last ""
-    foreach item [items_of $row] {
-        lassign $item members class w h
-        set x [expr {$x + [spacing $last $class]}]
-        if {$x + $w > $row_width && [llength $line]} {
-            lappend lines $line
-            set line {}
-            set x 0
-        }
-        lappend line $item
-        set x [expr {$x + $w}]
-        set last $class
-    }
-    lappend lines $line
+    dict set made $inst x1 $x
+    dict set made $inst y1 $y
 }
 
 # ================================================================
 # Pins
 # ================================================================
-# A pin is {net x y how lo hi}: how is via (metal1 pad from lo to hi,
-# rises on metal2),
-# jog (resistor bottom head, steps right before rising), dnw (n-well
-# ring tap on li) or m4 (MIM plate, rises on metal4).
+# A pin is {net x y how lo hi jog}. how is via (metal1 pad from lo to
+# hi about y, then metal2), jog (metal2 steps right by jog before it
+# turns to the channel), dnw (n-well ring tap on li) or m4 (MIM plate,
+# on metal4). Pins of an up row face the channel above it, pins of a
+# down row the channel below it.
 proc to_parent {inst x y} {
     global made
     set m [dict get $made $inst]
@@ -457,14 +457,33 @@ proc by_x {rects} {
     return [lsort -integer -index 0 $rects]
 }
 
-proc pins_of {inst} {
+proc centre {a b} {
+    return [expr {round(($a + $b) / 2.0)}]
+}
+
+# the end of a stripe that faces the channel, 50 units in
+proc stripe_end {rect up} {
+    lassign $rect x1 y1 x2 y2
+    return [expr {$up ? $y2 - 50 : $y1 + 50}]
+}
+
+# the left guard-ring leg, at its end towards the channel
+proc leg {legs up} {
+    set left [lindex [by_x $legs] 0 0]
+    set found {}
+    foreach v $legs { if {[lindex $v 0] == $left} { lappend found $v } }
+    set found [lsort -integer -index [expr {$up ? 3 : 1}] $found]
+    return [lindex $found [expr {$up ? "end" : 0}]]
+}
+
+proc pins_of {inst up} {
     global devices made array_units
-    set name [regsub {_\d+$} $inst ""]
-    if {![dict exists $devices $name] || $inst eq "array"} { set name $inst }
+    set name [base_name $inst]
     set kind [dict get $devices $name kind]
     set nets [dict get $devices $name nets]
     set r [read_cell [dict get $made $inst cell]]
     set pins {}
+    set along [expr {$up ? {-60 50} : {-50 60}}]
     if {$kind in {nfet pfet}} {
         lassign $nets d g s b
         set diffc [concat [layer $r mvndiffc] [layer $r mvpdiffc]]
@@ -480,16 +499,15 @@ proc pins_of {inst} {
         set k 0
         foreach v [by_x $stripes] {
             lassign $v x1 y1 x2 y2
-            lappend pins [list [expr {$k % 2 ? $s : $d}] {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
+            lappend pins [list [expr {$k % 2 ? $s : $d}] {*}[to_parent $inst [centre $x1 $x2] [stripe_end $v $up]] via {*}$along]
             incr k
         }
         foreach v $gates {
             lassign $v x1 y1 x2 y2
-            lappend pins [list $g {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] via -26 80]
+            lappend pins [list $g {*}[to_parent $inst [centre $x1 $x2] [centre $y1 $y2]] via {*}[expr {$up ? {-32 80} : {-80 32}}]]
         }
-        set leg [lindex [by_x $legs] 0]
-        lassign $leg x1 y1 x2 y2
-        lappend pins [list $b {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
+        set v [leg $legs $up]
+        lappend pins [list $b {*}[to_parent $inst [centre [lindex $v 0] [lindex $v 2]] [stripe_end $v $up]] via {*}$along]
     } elseif {$kind in {res array}} {
         set heads {}
         set legs {}
@@ -513,49 +531,50 @@ proc pins_of {inst} {
                 set hi [expr {$k == $n - 1 ? $b : "$name.[expr {$k + 1}]"}]
                 if {$k % 2} { set top $lo; set bottom $hi } else { set top $hi; set bottom $lo }
             }
-            lassign [lindex $tops $k] x1 y1 x2 y2
-            lappend pins [list $top {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] via -60 60]
-            lassign [lindex $bottoms $k] x1 y1 x2 y2
-            lappend pins [list $bottom {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]] jog -60 60 $jog]
+            set near [expr {$up ? "top" : "bottom"}]
+            set far [expr {$up ? "bottom" : "top"}]
+            lassign [lindex [set ${near}s] $k] x1 y1 x2 y2
+            lappend pins [list [set $near] {*}[to_parent $inst [centre $x1 $x2] [centre $y1 $y2]] via -60 60]
+            lassign [lindex [set ${far}s] $k] x1 y1 x2 y2
+            lappend pins [list [set $far] {*}[to_parent $inst [centre $x1 $x2] [centre $y1 $y2]] jog -60 60 $jog]
         }
-        lassign [lindex [by_x $legs] 0] x1 y1 x2 y2
-        lappend pins [list vssa {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 50}]] via -60 50]
+        set v [leg $legs $up]
+        lappend pins [list vssa {*}[to_parent $inst [centre [lindex $v 0] [lindex $v 2]] [stripe_end $v $up]] via {*}$along]
     } else {
         lassign $nets top bottom
-        lassign [lindex [dict get $r mimcapcontact] 0] x1 y1 x2 y2
+        set plate [lindex [dict get $r mimcapcontact] 0]
         foreach v [dict get $r mimcapcontact] {
-            set x1 [expr {min($x1, [lindex $v 0])}]
-            set x2 [expr {max($x2, [lindex $v 2])}]
-            set y2 [expr {max($y2, [lindex $v 3])}]
+            lset plate 0 [expr {min([lindex $plate 0], [lindex $v 0])}]
+            lset plate 1 [expr {min([lindex $plate 1], [lindex $v 1])}]
+            lset plate 2 [expr {max([lindex $plate 2], [lindex $v 2])}]
+            lset plate 3 [expr {max([lindex $plate 3], [lindex $v 3])}]
         }
-        lappend pins [list $top {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 100}]] m4]
-        lassign [lindex [dict get $r via3] 0] x1 y1 x2 y2
-        lappend pins [list $bottom {*}[to_parent $inst [expr {round(($x1 + $x2) / 2.0)}] [expr {$y2 - 100}]] m4]
+        foreach net [list $top $bottom] v [list $plate [lindex [dict get $r via3] 0]] {
+            lassign $v x1 y1 x2 y2
+            lappend pins [list $net {*}[to_parent $inst [centre $x1 $x2] [expr {$up ? $y2 - 100 : $y1 + 100}]] m4]
+        }
     }
     return $pins
 }
 
 # ================================================================
-# Rows and channels
+# Rows
 # ================================================================
-# Each row is first placed at a height of its own: its pins fix the
-# tracks of the channel above it, and the tracks fix where the next
-# row starts. Magic drops a cell moved exactly onto a copy of itself.
-writeall force
-proc has_class {line pattern} {
-    foreach item $line { if {[string match $pattern [lindex $item 1]]} { return 1 } }
-    return 0
-}
-
-set channels {}
+# Rows are paired: an up row and the down row above it share the channel
+# between them. Each row is first placed at a height of its own, since
+# its pins fix the tracks and the tracks fix where the rows go. Magic
+# drops a cell moved exactly onto a copy of itself.
+set placed {}
 set width 0
-foreach line $lines {
-    set base [expr {400000 + 300000 * [llength $channels]}]
+foreach row $rows {
+    set up [expr {[llength $placed] % 2 == 0}]
+    set base [expr {400000 + 300000 * [llength $placed]}]
     set x 0
     set last ""
     set height 0
     set pins {}
     set wells {}
+    set line [items_of $row]
     foreach item $line {
         lassign $item members class w h
         set x [expr {$x + [spacing $last $class]}]
@@ -565,28 +584,28 @@ foreach line $lines {
             foreach name $members {
                 place $name $cx [expr {$base + $inner}]
                 set cx [expr {$cx + [dict get $made $name w] + $gap}]
-                lappend pins {*}[pins_of $name]
+                lappend pins {*}[pins_of $name $up]
             }
             set well [list [expr {$x + $dnw_ring}] [expr {$base + $dnw_ring}] [expr {$x + $w - $dnw_ring}] [expr {$base + $h - $dnw_ring}]]
             lappend wells $well
-            lappend pins [list vdda [expr {[lindex $well 0] + 150}] [expr {[lindex $well 3] + 6}] dnw -60 60]
+            lappend pins [list vdda [expr {[lindex $well 0] + 150}] [expr {$up ? [lindex $well 3] + 6 : [lindex $well 1] - 6}] dnw -60 60]
         } else {
             place [lindex $members 0] $x $base
-            lappend pins {*}[pins_of [lindex $members 0]]
+            lappend pins {*}[pins_of [lindex $members 0] $up]
         }
         set x [expr {$x + $w}]
         set last $class
         set height [expr {max($height, $h)}]
     }
     set width [expr {max($width, $x)}]
-    lappend channels [dict create pins $pins height $height line $line wells $wells temp $base right $x]
+    lappend placed [dict create up $up pins $pins height $height line $line wells $wells temp $base]
 }
 
 # ---- MIM plates over the rows ----------------------------------------
 # Each plate is as tall as its row allows and its width takes the rest
 # of the area; only the area is compared, so a capacitor may be cut into
 # plates in several rows. The generator's box is 0.4 um taller and
-# 1.86 um wider than its plate.
+# 1.86 um wider than its plate. Plates keep to the side of the channel.
 proc um {units} { return [expr {$units * 0.005}] }
 set queue {}
 foreach name $mims {
@@ -595,10 +614,9 @@ foreach name $mims {
 }
 set plate_count 0
 set index 0
-foreach channel $channels {
-    set rise [expr {min($mim_side, [um [dict get $channel height]] - 0.5)}]
+foreach row $placed {
+    set rise [expr {min($mim_side, [um [dict get $row height]] - 0.5)}]
     set x 0
-    set plates {}
     while {[llength $queue] && $rise >= 8.0} {
         lassign [lindex $queue 0] name area
         set room [expr {min($mim_side, [um [expr {$width - $x}]] - 1.9)}]
@@ -617,42 +635,121 @@ foreach channel $channels {
         set inst ${name}_[incr plate_count]
         generate $inst sky130_fd_pr__cap_mim_m3_1 [list w $wide l $rise wmax $mim_side lmax $mim_side]
         set m [dict get $made $inst]
-        place $inst $x [expr {[dict get $channel temp] + [dict get $channel height] - [dict get $m h]}]
-        dict set channel pins [concat [dict get $channel pins] [pins_of $inst]]
-        dict set channel line [concat [dict get $channel line] [list [list [list $inst] mim [dict get $m w] [dict get $m h]]]]
+        set y [dict get $row temp]
+        if {[dict get $row up]} { set y [expr {$y + [dict get $row height] - [dict get $m h]}] }
+        place $inst $x $y
+        dict set row pins [concat [dict get $row pins] [pins_of $inst [dict get $row up]]]
+        dict lappend row line [list [list $inst] mim [dict get $m w] [dict get $m h]]
         set x [expr {$x + [dict get $m w] + $gap_mim}]
     }
-    lset channels $index $channel
+    lset placed $index $row
     incr index
 }
 if {[llength $queue]} {
     error "MIM left over the rows: $queue"
 }
 
-# ---- nets that need a trunk ----------------------------------------
-set reach {}
-set index 0
-foreach channel $channels {
-    foreach pin [dict get $channel pins] {
-        set net [lindex $pin 0]
-        if {![dict exists $reach $net] || [lindex [dict get $reach $net] end] != $index} {
-            dict lappend reach $net $index
+# ================================================================
+# Channels
+# ================================================================
+proc has_class {line pattern} {
+    foreach item $line { if {[string match $pattern [lindex $item 1]]} { return 1 } }
+    return 0
+}
+
+proc pin_x {pin} {
+    if {[lindex $pin 3] eq "jog"} { return [expr {[lindex $pin 1] + [lindex $pin 6]}] }
+    return [lindex $pin 1]
+}
+
+# ---- bands --------------------------------------------------------------
+# Nets of the lower row alone take the lower band, of the upper row
+# alone the upper band. A net of both rows takes the middle band, where
+# a rising stub must stay below a falling stub of another net beside
+# it. A net caught in a cycle of such orders is split into a lower and
+# an upper part, joined by its trunk.
+set conflict 90
+set channels {}
+for {set index 0} {$index < [llength $placed]} {incr index 2} {
+    set below [lindex $placed $index]
+    set above [expr {$index + 1 < [llength $placed] ? [lindex $placed [expr {$index + 1}]] : {}}]
+    set rising [dict get $below pins]
+    set falling [expr {[llength $above] ? [dict get $above pins] : {}}]
+    set low [lsort -unique [lmap pin $rising {lindex $pin 0}]]
+    set high [lsort -unique [lmap pin $falling {lindex $pin 0}]]
+    set middle [lmap net $low { expr {$net in $high ? $net : [continue]} }]
+
+    # orders: a -> b puts a's track below b's
+    set after {}
+    foreach net $middle { dict set after $net {} }
+    foreach a $rising {
+        set na [lindex $a 0]
+        if {$na ni $middle} { continue }
+        foreach b $falling {
+            set nb [lindex $b 0]
+            if {$nb eq $na || $nb ni $middle} { continue }
+            if {abs([pin_x $a] - [pin_x $b]) < $conflict && $nb ni [dict get $after $na]} {
+                dict lappend after $na $nb
+            }
         }
     }
-    incr index
+    set split {}
+    set levels {}
+    set left $middle
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set blocked 0
+            foreach other $left {
+                if {$net in [dict get $after $other]} { set blocked 1; break }
+            }
+            if {!$blocked} { lappend ready $net }
+        }
+        if {![llength $ready]} {
+            set worst ""
+            set most -1
+            foreach net $left {
+                set degree [llength [lmap other [dict get $after $net] { expr {$other in $left ? 1 : [continue]} }]]
+                foreach other $left { if {$net in [dict get $after $other]} { incr degree } }
+                if {$degree > $most} { set most $degree; set worst $net }
+            }
+            lappend split $worst
+            set left [lsearch -all -inline -not -exact $left $worst]
+            continue
+        }
+        lappend levels $ready
+        set left [lmap net $left { expr {$net in $ready ? [continue] : $net} }]
+    }
+    set middle [lmap net $middle { expr {$net in $split ? [continue] : $net} }]
+    lappend channels [dict create below $index above [expr {[llength $above] ? $index + 1 : -1}] \
+        rising $rising falling $falling middle $middle split $split levels $levels after $after]
 }
-# A net's trunk stands left or right of the rows, on the side nearer
-# the middle of its pins, so that left and right tracks can share a row.
+
+# A part is one net's track in one band of one channel.
+proc band_of {channel net rising} {
+    if {$net in [dict get $channel middle]} { return middle }
+    return [expr {$rising ? "lower" : "upper"}]
+}
+
+# ---- trunks ---------------------------------------------------------------
+# A net with more than one part meets on a trunk left or right of the
+# rows, on the side nearer the middle of its pins.
+set parts {}
 set centres {}
 foreach channel $channels {
-    foreach pin [dict get $channel pins] {
-        dict lappend centres [lindex $pin 0] [lindex $pin 1]
+    foreach {pins rising} [list [dict get $channel rising] 1 [dict get $channel falling] 0] {
+        foreach pin $pins {
+            set net [lindex $pin 0]
+            set part [list [dict get $channel below] [band_of $channel $net $rising]]
+            if {![dict exists $parts $net] || $part ni [dict get $parts $net]} { dict lappend parts $net $part }
+            dict lappend centres $net [lindex $pin 1]
+        }
     }
 }
 set trunks {}
 set sides {left 0 right 0}
-foreach net [lsort [dict keys $reach]] {
-    if {[llength [dict get $reach $net]] < 2} { continue }
+foreach net [lsort [dict keys $parts]] {
+    if {[llength [dict get $parts $net]] < 2} { continue }
     set xs [dict get $centres $net]
     set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
     if {$mean < $width / 2} {
@@ -664,93 +761,159 @@ foreach net [lsort [dict keys $reach]] {
     }
 }
 
-# ---- tracks: left-edge packing in each channel ---------------------
-proc pin_x {pin} {
-    if {[lindex $pin 3] eq "jog"} { return [expr {[lindex $pin 1] + [lindex $pin 6]}] }
-    return [lindex $pin 1]
+# ---- tracks -----------------------------------------------------------------
+# First fit along each track, never below a net's lowest allowed track.
+proc fit {taken lo hi lowest} {
+    set row $lowest
+    while 1 {
+        set free 1
+        foreach span [expr {[dict exists $taken $row] ? [dict get $taken $row] : {}}] {
+            if {$lo < [lindex $span 1] + 80 && [lindex $span 0] < $hi + 80} { set free 0; break }
+        }
+        if {$free} { return $row }
+        incr row
+    }
 }
 
-set index 0
-foreach channel $channels {
-    set spans {}
-    foreach pin [dict get $channel pins] {
+proc spans {pins trunks} {
+    set found {}
+    foreach pin $pins {
         set net [lindex $pin 0]
         set x [pin_x $pin]
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        if {[dict exists $found $net]} {
+            lassign [dict get $found $net] lo hi
+            dict set found $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         } else {
-            dict set spans $net [list $x $x]
+            dict set found $net [list $x $x]
         }
     }
-    set list {}
-    foreach {net span} $spans {
+    foreach {net span} $found {
         lassign $span lo hi
         if {[dict exists $trunks $net]} {
             set lo [expr {min($lo, [dict get $trunks $net])}]
             set hi [expr {max($hi, [dict get $trunks $net])}]
         }
-        set lo [expr {$lo - 60}]
-        set hi [expr {max($hi + 60, $lo + 200)}]
-        lappend list [list $net $lo $hi]
+        dict set found $net [list [expr {$lo - 60}] [expr {max($hi + 60, $lo + 140)}]]
     }
-    set ends {}
-    set slots {}
-    foreach span [lsort -integer -index 1 $list] {
-        lassign $span net lo hi
-        set row 0
-        while {$row < [llength $ends] && [lindex $ends $row] + 80 > $lo} { incr row }
-        if {$row == [llength $ends]} { lappend ends $hi } else { lset ends $row $hi }
-        dict set slots $net [list $row $lo $hi]
+    return $found
+}
+
+set index 0
+foreach channel $channels {
+    set rising [dict get $channel rising]
+    set falling [dict get $channel falling]
+    set middle [dict get $channel middle]
+    set lower_spans [spans [lmap pin $rising { expr {[lindex $pin 0] in $middle ? [continue] : $pin} }] $trunks]
+    set upper_spans [spans [lmap pin $falling { expr {[lindex $pin 0] in $middle ? [continue] : $pin} }] $trunks]
+    set middle_spans [spans [lmap pin [concat $rising $falling] { expr {[lindex $pin 0] in $middle ? $pin : [continue]} }] $trunks]
+
+    set slots {lower {} middle {} upper {}}
+    set counts {}
+    foreach band {lower upper} found [list $lower_spans $upper_spans] {
+        set taken {}
+        set top 0
+        foreach {net span} [lsort -integer -index {1 0} -stride 2 $found] {
+            lassign $span lo hi
+            set row [fit $taken $lo $hi 0]
+            dict lappend taken $row [list $lo $hi]
+            dict set slots $band $net $row
+            set top [expr {max($top, $row + 1)}]
+        }
+        dict set counts $band $top
     }
-    dict set channel count [llength $ends]
+    set taken {}
+    set top 0
+    set rows_of {}
+    foreach level [dict get $channel levels] {
+        foreach net [lsort -command {apply {{a b} {upvar middle_spans s; expr {[lindex [dict get $s $a] 0] - [lindex [dict get $s $b] 0]}}}} \
+                          [lmap net $level { expr {$net in $middle ? $net : [continue]} }]] {
+            set lowest 0
+            foreach {other nexts} [dict get $channel after] {
+                if {$net in $nexts && [dict exists $rows_of $other]} {
+                    set lowest [expr {max($lowest, [dict get $rows_of $other] + 1)}]
+                }
+            }
+            lassign [dict get $middle_spans $net] lo hi
+            set row [fit $taken $lo $hi $lowest]
+            dict lappend taken $row [list $lo $hi]
+            dict set rows_of $net $row
+            set top [expr {max($top, $row + 1)}]
+        }
+    }
+    dict set slots middle $rows_of
+    dict set counts middle $top
     dict set channel slots $slots
+    dict set channel spans [dict create lower $lower_spans middle $middle_spans upper $upper_spans]
+    dict set channel count [expr {[dict get $counts lower] + [dict get $counts middle] + [dict get $counts upper]}]
+    dict set channel offsets [dict create lower 0 middle [dict get $counts lower] upper [expr {[dict get $counts lower] + [dict get $counts middle]}]]
     lset channels $index $channel
     incr index
 }
 
-# ---- rows to their heights -----------------------------------------
-set y 0
-set previous {}
-set index 0
-foreach channel $channels {
-    set line [dict get $channel line]
-    if {$index} {
-        set need $row_gap
-        if {[has_class $line dnw] || [has_class $previous dnw]} { set need $row_gap_dnw }
-        set clear [expr {[has_class $line mim] ? $margin_mim : $margin}]
-        set y [expr {max($y + $clear, $top + $need)}]
-    }
-    set shift [expr {$y - [dict get $channel temp]}]
-    foreach item $line {
+# ================================================================
+# Heights
+# ================================================================
+proc need {lower upper} {
+    global row_gap row_gap_dnw
+    if {[has_class $lower dnw] || [has_class $upper dnw]} { return $row_gap_dnw }
+    return $row_gap
+}
+
+proc clear {line} {
+    global margin margin_mim
+    return [expr {[has_class $line mim] ? $margin_mim : $margin}]
+}
+
+# Move a placed row to its base, and draw its deep n-wells there.
+proc settle {index base} {
+    global placed made
+    set row [lindex $placed $index]
+    set shift [expr {$base - [dict get $row temp]}]
+    foreach item [dict get $row line] {
         foreach name [lindex $item 0] {
             select cell $name
-            move s [expr {-$shift}]i
+            if {$shift < 0} { move s [expr {-$shift}]i } elseif {$shift > 0} { move n ${shift}i }
             dict set made $name dy [expr {[dict get $made $name dy] + $shift}]
         }
     }
-    foreach well [dict get $channel wells] {
+    foreach well [dict get $row wells] {
         lassign $well x1 y1 x2 y2
         box values $x1 [expr {$y1 + $shift}] $x2 [expr {$y2 + $shift}]
         sky130::mvdeep_nwell_draw
     }
-    set moved {}
-    foreach pin [dict get $channel pins] {
-        lset pin 2 [expr {[lindex $pin 2] + $shift}]
-        lappend moved $pin
+    return $shift
+}
+
+proc shifted {pins shift} {
+    return [lmap pin $pins { lset pin 2 [expr {[lindex $pin 2] + $shift}]; set pin }]
+}
+
+set y 0
+set previous {}
+set index 0
+foreach channel $channels {
+    set below [lindex $placed [dict get $channel below]]
+    if {[llength $previous]} {
+        set y [expr {$y + [need [dict get $previous line] [dict get $below line]]}]
     }
-    dict set channel pins $moved
-    set top [expr {$y + [dict get $channel height]}]
-    set clear [expr {[has_class $line mim] ? $margin_mim : $margin}]
-    dict set channel base [expr {$top + $clear}]
+    set shift [settle [dict get $channel below] $y]
+    dict set channel rising [shifted [dict get $channel rising] $shift]
+    set top [expr {$y + [dict get $below height]}]
+    dict set channel base [expr {$top + [clear [dict get $below line]]}]
+    set y [expr {[dict get $channel base] + ([dict get $channel count] - 1) * $pitch + $track_w}]
+    set previous $below
+    if {[dict get $channel above] >= 0} {
+        set above [lindex $placed [dict get $channel above]]
+        set y [expr {max($y + [clear [dict get $above line]], $top + [need [dict get $below line] [dict get $above line]])}]
+        set shift [settle [dict get $channel above] $y]
+        dict set channel falling [shifted [dict get $channel falling] $shift]
+        set y [expr {$y + [dict get $above height]}]
+        set previous $above
+    }
     lset channels $index $channel
-    set y [expr {$top + $clear + [dict get $channel count] * $pitch}]
-    set previous $line
     incr index
 }
 set height $y
-foreach inst {xin_xmb xin_xmt4 xin_xm1 xsw3 xin_xra xc1a_1} { puts "DIM $inst [dict get $made $inst]" }
-foreach channel $channels { puts "ROW [llength [dict get $channel line]] items, width [dict get $channel right], height [expr {[dict get $channel height] * 0.005}] um, tracks [dict get $channel count]" }
 
 # ================================================================
 # Wiring
@@ -771,51 +934,63 @@ proc via1_at {x y lo hi} {
     cut via1 $x $y
 }
 
+# via2s are kept to the end: two of one net close together on a track
+# share one cut and a bridged pad.
+set landings {}
 proc via2_at {x y} {
-    global via2_pad
-    square m2 $x $y $via2_pad
-    cut via2 $x $y
+    global landings
+    dict lappend landings $y $x
+}
+
+proc track_y {channel band net} {
+    global pitch track_w
+    set row [expr {[dict get $channel offsets $band] + [dict get $channel slots $band $net]}]
+    return [expr {[dict get $channel base] + $row * $pitch + $track_w / 2}]
 }
 
 set track_ys {}
 foreach channel $channels {
-    set slots [dict get $channel slots]
     # ---- tracks ----
-    foreach {net slot} $slots {
-        lassign $slot row lo hi
-        set ty [expr {[dict get $channel base] + $row * $pitch + $track_w / 2}]
-        paint_box m3 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
-        dict lappend track_ys $net $ty
-        if {[dict exists $trunks $net]} {
-            via2_at [dict get $trunks $net] $ty
+    foreach band {lower middle upper} {
+        foreach {net span} [dict get $channel spans $band] {
+            lassign $span lo hi
+            set ty [track_y $channel $band $net]
+            paint_box m3 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
+            dict lappend track_ys $net $ty
+            if {[dict exists $trunks $net]} {
+                via2_at [dict get $trunks $net] $ty
+            }
         }
     }
-    # ---- pins up to their tracks ----
-    foreach pin [dict get $channel pins] {
-        lassign $pin net x y how lo hi extra
-        set ty [expr {[dict get $channel base] + [lindex [dict get $slots $net] 0] * $pitch + $track_w / 2}]
-        switch $how {
-            via {
-                via1_at $x $y $lo $hi
-                paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                via2_at $x $ty
-            }
-            jog {
-                set xj [expr {$x + $extra}]
-                via1_at $x $y $lo $hi
-                paint_box m2 $x [expr {$y - $via1_pad / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1_pad / 2}]
-                paint_box m2 [expr {$xj - $stub2 / 2}] $y [expr {$xj + $stub2 / 2}] $ty
-                via2_at $xj $ty
-            }
-            dnw {
-                cut mcon $x $y
-                via1_at $x $y $lo $hi
-                paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                via2_at $x $ty
-            }
-            m4 {
-                paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] [expr {$ty + 40}]
-                cut via3 $x $ty
+    # ---- pins to their tracks ----
+    foreach {pins rising} [list [dict get $channel rising] 1 [dict get $channel falling] 0] {
+        foreach pin $pins {
+            lassign $pin net x y how lo hi extra
+            set ty [track_y $channel [band_of $channel $net $rising] $net]
+            switch $how {
+                via {
+                    via1_at $x $y $lo $hi
+                    paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
+                    via2_at $x $ty
+                }
+                jog {
+                    set xj [expr {$x + $extra}]
+                    via1_at $x $y $lo $hi
+                    paint_box m2 $x [expr {$y - $via1_pad / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1_pad / 2}]
+                    paint_box m2 [expr {$xj - $stub2 / 2}] $y [expr {$xj + $stub2 / 2}] $ty
+                    via2_at $xj $ty
+                }
+                dnw {
+                    cut mcon $x $y
+                    via1_at $x $y $lo $hi
+                    paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
+                    via2_at $x $ty
+                }
+                m4 {
+                    set end [expr {$rising ? $ty + 40 : $ty - 40}]
+                    paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] $end
+                    cut via3 $x $ty
+                }
             }
         }
     }
@@ -827,6 +1002,20 @@ foreach {net x} $trunks {
     paint_box m2 [expr {$x - $stub2 / 2}] [lindex $ys 0] [expr {$x + $stub2 / 2}] [lindex $ys end]
 }
 
+# ---- via2 landings -----------------------------------------------------
+foreach {y xs} $landings {
+    set last ""
+    foreach x [lsort -integer -unique $xs] {
+        square m2 $x $y $via2_pad
+        if {$last ne "" && $x - $last < 110} {
+            paint_box m2 $last [expr {$y - $via2_pad / 2}] $x [expr {$y + $via2_pad / 2}]
+            if {$x - $last < 80} { continue }
+        }
+        cut via2 $x $y
+        set last $x
+    }
+}
+
 # ---- cuts --------------------------------------------------------------
 foreach entry $cuts {
     lassign $entry layer x y
@@ -836,14 +1025,17 @@ foreach entry $cuts {
 # ================================================================
 # Ports
 # ================================================================
+# Each port is labelled on metal3 at the left end of its first track.
 set number 0
 foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
     incr number
     set ty [lindex [dict get $track_ys $port] 0]
+    set lo ""
     foreach channel $channels {
-        if {[dict exists [dict get $channel slots] $port]} {
-            set lo [lindex [dict get [dict get $channel slots] $port] 1]
-            break
+        foreach band {lower middle upper} {
+            if {[dict exists [dict get $channel spans $band] $port] && [track_y $channel $band $port] == $ty} {
+                set lo [lindex [dict get $channel spans $band $port] 0]
+            }
         }
     }
     set x [expr {$lo + 100}]
@@ -856,7 +1048,8 @@ foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
 # Output
 # ================================================================
 select top cell
-puts "cmult: [expr {($width + 400 + [dict size $trunks] * $trunk_pitch) * 0.005}] x [expr {$height * 0.005}] um, [llength [dict keys $made]] generated cells, [dict size $trunks] trunks"
+set across [expr {$width + 400 + [dict size $trunks] * $trunk_pitch}]
+puts "cmult: [um $across] x [um $height] um, [dict size $made] generated cells, [dict size $trunks] trunks, [llength $channels] channels"
 save cmult
 writeall force
 gds write cmult.gds
