@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------
 # cmult.tcl  one multiplier drawn from the kit's generators
 # ----------------------------------------------------------------
-# Every device is one line below. Devices sit in rows, every pin rises
-# on metal2 to a metal3 track in the channel above its row, and nets
-# that reach several channels meet on a metal2 trunk left of the rows.
 # Coordinates are Magic's internal units of 5 nm.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-foreach old [glob -nocomplain -directory $out *.mag] { file delete $old }
-cd $out
+file mkdir build/layout
+foreach old [glob -nocomplain -directory build/layout *.mag] { file delete $old }
+cd build/layout
 load cmult
 snap internal
 
@@ -206,9 +202,6 @@ proc square {layer x y size} {
     paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc even {value} {
-    return [expr {2 * round($value / 2.0)}]
-}
 
 # Generate one device below the drawing, to be moved into its row.
 set made {}
@@ -316,7 +309,6 @@ foreach {name spec} $devices {
 }
 
 # ---- array order: dummies, Rs and Rd outside, groups mirrored ------
-set order {}
 set counts {}
 foreach entry $units {
     dict incr counts [lindex $entry 3]
@@ -521,7 +513,7 @@ proc pins_of {inst up} {
             if {[lindex $v 1] > 0} { lappend tops $v } else { lappend bottoms $v }
         }
         set n [llength $tops]
-        set jog [expr {$n > 1 ? [even [expr {([lindex $tops 1 0] - [lindex $tops 0 0]) / 2.0}]] : 90}]
+        set jog [expr {$n > 1 ? ([lindex $tops 1 0] - [lindex $tops 0 0]) / 2 : 90}]
         for {set k 0} {$k < $n} {incr k} {
             if {$kind eq "array"} {
                 lassign [lindex $array_units $k] unit bottom top
@@ -918,7 +910,10 @@ set height $y
 # ================================================================
 # Wiring
 # ================================================================
-# Metal first, then the cuts: paint laid over a cut in Magic replaces it.
+# Every pin reaches its channel on a straight metal2 stub (metal4 from
+# a MIM plate), tracks run on metal3, and trunks on metal2. Metal goes
+# first and the cuts last, since paint laid over a cut in Magic
+# replaces it.
 set cuts {}
 proc cut {layer x y} {
     global cuts
@@ -1053,4 +1048,4 @@ puts "cmult: [um $across] x [um $height] um, [dict size $made] generated cells, 
 save cmult
 writeall force
 gds write cmult.gds
-if {![info exists ::debug]} { quit -noprompt }
+quit -noprompt
