@@ -15,7 +15,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 # ---- folding, as layout/cmult.tcl draws ---------------------------
 FINGER_MAX = 10.0     # um of MOS width in one finger
-RES_FINGER_MAX = 25.0  # um of poly resistor length in one finger
+RES_FINGER_MAX = 26.0  # um of poly resistor length in one finger
 MIM_SIDE_MAX = 30.0   # the generator's largest plate
 
 # ---- spacings and well overheads, um -------------------------------
@@ -183,6 +183,8 @@ def main():
     head = f"{'block':<22} {'devices':>9} {'deep nw':>9} {'MIM':>9} {'MIM pF':>7} {'side by side':>13} {'MIM stacked':>12}"
     lines = [head, "-" * len(head)]
     lines += [f"{name:<22} {dev:9.0f} {dnw:9.0f} {mim:9.0f} {pf:7.2f} {flat:13.0f} {stacked:12.0f}" for name, dev, dnw, mim, pf, flat, stacked in rows]
+    anywhere = max(total["devices"] + total["dnw"], total["mim"])
+    lines.append(f"{'MIM over any device':<22} {'':>9} {'':>9} {'':>9} {'':>7} {'':>13} {anywhere:12.0f}")
     lines += ["", "largest devices, um2 of bounding box:"]
     lines += [f"  {path:<22} {model:<32} {size:7.0f}" for size, path, model in sorted(largest, reverse=True)[:8]]
     lines.append("")
