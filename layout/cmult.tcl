@@ -183,7 +183,7 @@ set margin      100     ;# row top to first track
 set margin_mim  300     ;# MIM to unrelated metal3, 1.34 um
 set pitch       136     ;# track pitch
 set track_w     76
-set trunk_pitch 80
+set trunk_pitch 100     ;# landings of two lanes may sit side by side
 set via1_pad    64      ;# 0.085 um round the via1 cut
 set via2_pad    74      ;# 0.085 um round the via2 cut
 set stub2       28
@@ -754,17 +754,40 @@ foreach net [lsort [dict keys $parts]] {
 }
 
 # ---- tracks -----------------------------------------------------------------
-# First fit along each track, never below a net's lowest allowed track.
-proc fit {taken lo hi lowest} {
+# Each track row holds a metal1 and a metal3 lane. A net with a MIM pin
+# in the channel lands from metal4 and keeps to metal3. First fit along
+# each lane, never below a net's lowest allowed row.
+# Landings of two nets in one row keep their pads apart.
+proc fit {taken lo hi lowest lanes xs} {
     set row $lowest
     while 1 {
-        set free 1
-        foreach span [expr {[dict exists $taken $row] ? [dict get $taken $row] : {}}] {
-            if {$lo < [lindex $span 1] + 80 && [lindex $span 0] < $hi + 80} { set free 0; break }
+        set clear 1
+        foreach x $xs {
+            foreach other [expr {[dict exists $taken "$row pads"] ? [dict get $taken "$row pads"] : {}}] {
+                if {abs($x - $other) < 110} { set clear 0; break }
+            }
         }
-        if {$free} { return $row }
+        foreach lane [expr {$clear ? $lanes : {}}] {
+            set free 1
+            foreach span [expr {[dict exists $taken "$row $lane"] ? [dict get $taken "$row $lane"] : {}}] {
+                if {$lo < [lindex $span 1] + 80 && [lindex $span 0] < $hi + 80} { set free 0; break }
+            }
+            if {$free} { return [list $row $lane] }
+        }
         incr row
     }
+}
+
+proc take {takenVar row lane lo hi xs} {
+    upvar $takenVar taken
+    dict lappend taken "$row $lane" [list $lo $hi]
+    foreach x $xs { dict lappend taken "$row pads" $x }
+}
+
+proc landings_of {pins} {
+    set found {}
+    foreach pin $pins { dict lappend found [lindex $pin 0] [pin_x $pin] }
+    return $found
 }
 
 proc spans {pins trunks} {
@@ -799,16 +822,21 @@ foreach channel $channels {
     set upper_spans [spans [lmap pin $falling { expr {[lindex $pin 0] in $middle ? [continue] : $pin} }] $trunks]
     set middle_spans [spans [lmap pin [concat $rising $falling] { expr {[lindex $pin 0] in $middle ? $pin : [continue]} }] $trunks]
 
+    set plates [lsort -unique [lmap pin [concat $rising $falling] { expr {[lindex $pin 3] eq "m4" ? [lindex $pin 0] : [continue]} }]]
+    set lower_xs [landings_of [lmap pin $rising { expr {[lindex $pin 0] in $middle ? [continue] : $pin} }]]
+    set upper_xs [landings_of [lmap pin $falling { expr {[lindex $pin 0] in $middle ? [continue] : $pin} }]]
+    set middle_xs [landings_of [lmap pin [concat $rising $falling] { expr {[lindex $pin 0] in $middle ? $pin : [continue]} }]]
     set slots {lower {} middle {} upper {}}
     set counts {}
-    foreach band {lower upper} found [list $lower_spans $upper_spans] {
+    foreach band {lower upper} found [list $lower_spans $upper_spans] xs_of [list $lower_xs $upper_xs] {
         set taken {}
         set top 0
         foreach {net span} [lsort -integer -index {1 0} -stride 2 $found] {
             lassign $span lo hi
-            set row [fit $taken $lo $hi 0]
-            dict lappend taken $row [list $lo $hi]
-            dict set slots $band $net $row
+            set xs [dict get $xs_of $net]
+            lassign [fit $taken $lo $hi 0 [expr {$net in $plates ? "m3" : "m1 m3"}] $xs] row lane
+            take taken $row $lane $lo $hi $xs
+            dict set slots $band $net [list $row $lane]
             set top [expr {max($top, $row + 1)}]
         }
         dict set counts $band $top
@@ -822,13 +850,14 @@ foreach channel $channels {
             set lowest 0
             foreach {other nexts} [dict get $channel after] {
                 if {$net in $nexts && [dict exists $rows_of $other]} {
-                    set lowest [expr {max($lowest, [dict get $rows_of $other] + 1)}]
+                    set lowest [expr {max($lowest, [lindex [dict get $rows_of $other] 0] + 1)}]
                 }
             }
             lassign [dict get $middle_spans $net] lo hi
-            set row [fit $taken $lo $hi $lowest]
-            dict lappend taken $row [list $lo $hi]
-            dict set rows_of $net $row
+            set xs [dict get $middle_xs $net]
+            lassign [fit $taken $lo $hi $lowest [expr {$net in $plates ? "m3" : "m1 m3"}] $xs] row lane
+            take taken $row $lane $lo $hi $xs
+            dict set rows_of $net [list $row $lane]
             set top [expr {max($top, $row + 1)}]
         }
     }
@@ -911,7 +940,7 @@ set height $y
 # Wiring
 # ================================================================
 # Every pin reaches its channel on a straight metal2 stub (metal4 from
-# a MIM plate), tracks run on metal3, and trunks on metal2. Metal goes
+# a MIM plate), tracks run on metal1 and metal3, and trunks on metal2. Metal goes
 # first and the cuts last, since paint laid over a cut in Magic
 # replaces it.
 set cuts {}
@@ -929,18 +958,22 @@ proc via1_at {x y lo hi} {
     cut via1 $x $y
 }
 
-# via2s are kept to the end: two of one net close together on a track
-# share one cut and a bridged pad.
+# Landings on a track are kept to the end: two of one net close
+# together share one cut and a bridged pad.
 set landings {}
-proc via2_at {x y} {
+proc land {lane x y} {
     global landings
-    dict lappend landings $y $x
+    dict lappend landings "$y $lane" $x
 }
 
 proc track_y {channel band net} {
     global pitch track_w
-    set row [expr {[dict get $channel offsets $band] + [dict get $channel slots $band $net]}]
+    set row [expr {[dict get $channel offsets $band] + [lindex [dict get $channel slots $band $net] 0]}]
     return [expr {[dict get $channel base] + $row * $pitch + $track_w / 2}]
+}
+
+proc lane_of {channel band net} {
+    return [lindex [dict get $channel slots $band $net] 1]
 }
 
 set track_ys {}
@@ -950,10 +983,12 @@ foreach channel $channels {
         foreach {net span} [dict get $channel spans $band] {
             lassign $span lo hi
             set ty [track_y $channel $band $net]
-            paint_box m3 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
+            set lane [lane_of $channel $band $net]
+            set half [expr {$lane eq "m3" ? $track_w / 2 : $via1_pad / 2}]
+            paint_box $lane $lo [expr {$ty - $half}] $hi [expr {$ty + $half}]
             dict lappend track_ys $net $ty
             if {[dict exists $trunks $net]} {
-                via2_at [dict get $trunks $net] $ty
+                land $lane [dict get $trunks $net] $ty
             }
         }
     }
@@ -961,25 +996,27 @@ foreach channel $channels {
     foreach {pins rising} [list [dict get $channel rising] 1 [dict get $channel falling] 0] {
         foreach pin $pins {
             lassign $pin net x y how lo hi extra
-            set ty [track_y $channel [band_of $channel $net $rising] $net]
+            set band [band_of $channel $net $rising]
+            set ty [track_y $channel $band $net]
+            set lane [lane_of $channel $band $net]
             switch $how {
                 via {
                     via1_at $x $y $lo $hi
                     paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                    via2_at $x $ty
+                    land $lane $x $ty
                 }
                 jog {
                     set xj [expr {$x + $extra}]
                     via1_at $x $y $lo $hi
                     paint_box m2 $x [expr {$y - $via1_pad / 2}] [expr {$xj + $stub2 / 2}] [expr {$y + $via1_pad / 2}]
                     paint_box m2 [expr {$xj - $stub2 / 2}] $y [expr {$xj + $stub2 / 2}] $ty
-                    via2_at $xj $ty
+                    land $lane $xj $ty
                 }
                 dnw {
                     cut mcon $x $y
                     via1_at $x $y $lo $hi
                     paint_box m2 [expr {$x - $stub2 / 2}] $y [expr {$x + $stub2 / 2}] $ty
-                    via2_at $x $ty
+                    land $lane $x $ty
                 }
                 m4 {
                     set end [expr {$rising ? $ty + 40 : $ty - 40}]
@@ -997,16 +1034,18 @@ foreach {net x} $trunks {
     paint_box m2 [expr {$x - $stub2 / 2}] [lindex $ys 0] [expr {$x + $stub2 / 2}] [lindex $ys end]
 }
 
-# ---- via2 landings -----------------------------------------------------
-foreach {y xs} $landings {
+# ---- landings ----------------------------------------------------------
+foreach {key xs} $landings {
+    lassign $key y lane
+    lassign [dict get {m3 {via2 74 110 80} m1 {via1 64 100 70}} $lane] via pad bridge apart
     set last ""
     foreach x [lsort -integer -unique $xs] {
-        square m2 $x $y $via2_pad
-        if {$last ne "" && $x - $last < 110} {
-            paint_box m2 $last [expr {$y - $via2_pad / 2}] $x [expr {$y + $via2_pad / 2}]
-            if {$x - $last < 80} { continue }
+        square m2 $x $y $pad
+        if {$last ne "" && $x - $last < $bridge} {
+            paint_box m2 $last [expr {$y - $pad / 2}] $x [expr {$y + $pad / 2}]
+            if {$x - $last < $apart} { continue }
         }
-        cut via2 $x $y
+        cut $via $x $y
         set last $x
     }
 }
@@ -1020,7 +1059,7 @@ foreach entry $cuts {
 # ================================================================
 # Ports
 # ================================================================
-# Each port is labelled on metal3 at the left end of its first track.
+# Each port is labelled at the left end of its first track.
 set number 0
 foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
     incr number
@@ -1030,12 +1069,13 @@ foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
         foreach band {lower middle upper} {
             if {[dict exists [dict get $channel spans $band] $port] && [track_y $channel $band $port] == $ty} {
                 set lo [lindex [dict get $channel spans $band $port] 0]
+                set lane [lane_of $channel $band $port]
             }
         }
     }
     set x [expr {$lo + 100}]
     box values $x $ty $x $ty
-    label $port c m3
+    label $port c $lane
     port make $number
 }
 
