@@ -183,7 +183,7 @@ set margin      100     ;# row top to first track
 set margin_mim  300     ;# MIM to unrelated metal3, 1.34 um
 set pitch       136     ;# track pitch
 set track_w     76
-set trunk_pitch 100     ;# landings of two lanes may sit side by side
+set trunk_pitch 80
 set via1_pad    64      ;# 0.085 um round the via1 cut
 set via2_pad    74      ;# 0.085 um round the via2 cut
 set stub2       28
@@ -785,8 +785,12 @@ proc take {takenVar row lane lo hi xs} {
 }
 
 proc landings_of {pins} {
+    global trunks
     set found {}
     foreach pin $pins { dict lappend found [lindex $pin 0] [pin_x $pin] }
+    foreach net [dict keys $found] {
+        if {[dict exists $trunks $net]} { dict lappend found $net [dict get $trunks $net] }
+    }
     return $found
 }
 
