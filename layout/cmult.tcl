@@ -334,11 +334,11 @@ for {set slot 1} {$slot <= $total_pairs} {incr slot} {
     dict incr given $best
     lappend half $best
 }
-set middle {}
+set odd {}
 foreach group {r2 r3 t3 t2 t1 t0} {
-    if {[dict get $counts $group] % 2} { lappend middle $group }
+    if {[dict get $counts $group] % 2} { lappend odd $group }
 }
-set centroid [concat [lreverse $half] $middle $half]
+set centroid [concat [lreverse $half] $odd $half]
 set order [concat {rs rs dummy} $centroid {dummy rd}]
 
 # each group's units in chain order, left to right
