@@ -604,9 +604,14 @@ foreach name $mims {
     set size [dict get $devices $name size]
     lappend queue [list $name [expr {[dict get $size w] * [dict get $size l]}]]
 }
+# What is left over goes in rows of its own on top.
 set plate_count 0
-set index 0
-foreach row $placed {
+for {set index 0} {$index < [llength $placed] || [llength $queue]} {incr index} {
+    if {$index == [llength $placed]} {
+        lappend placed [dict create up [expr {$index % 2 == 0}] pins {} height [expr {int(($mim_side + 0.9) * 200)}] \
+            line {} wells {} temp [expr {400000 + 300000 * $index}]]
+    }
+    set row [lindex $placed $index]
     set rise [expr {min($mim_side, [um [dict get $row height]] - 0.5)}]
     set x 0
     while {[llength $queue] && $rise >= 8.0} {
@@ -635,10 +640,6 @@ foreach row $placed {
         set x [expr {$x + [dict get $m w] + $gap_mim}]
     }
     lset placed $index $row
-    incr index
-}
-if {[llength $queue]} {
-    error "MIM left over the rows: $queue"
 }
 
 # ================================================================
@@ -660,7 +661,7 @@ proc pin_x {pin} {
 # a rising stub must stay below a falling stub of another net beside
 # it. A net caught in a cycle of such orders is split into a lower and
 # an upper part, joined by its trunk.
-set conflict 90
+set conflict {m2 90 m4 130}
 set channels {}
 for {set index 0} {$index < [llength $placed]} {incr index 2} {
     set below [lindex $placed $index]
@@ -680,7 +681,9 @@ for {set index 0} {$index < [llength $placed]} {incr index 2} {
         foreach b $falling {
             set nb [lindex $b 0]
             if {$nb eq $na || $nb ni $middle} { continue }
-            if {abs([pin_x $a] - [pin_x $b]) < $conflict && $nb ni [dict get $after $na]} {
+            set metal [expr {[lindex $a 3] eq "m4" ? "m4" : "m2"}]
+            if {$metal ne [expr {[lindex $b 3] eq "m4" ? "m4" : "m2"}]} { continue }
+            if {abs([pin_x $a] - [pin_x $b]) < [dict get $conflict $metal] && $nb ni [dict get $after $na]} {
                 dict lappend after $na $nb
             }
         }
@@ -1023,7 +1026,7 @@ foreach channel $channels {
                     land $lane $x $ty
                 }
                 m4 {
-                    set end [expr {$rising ? $ty + 40 : $ty - 40}]
+                    set end [expr {$rising ? $ty + 36 : $ty - 36}]
                     paint_box m4 [expr {$x - $stub4 / 2}] $y [expr {$x + $stub4 / 2}] $end
                     cut via3 $x $ty
                 }
