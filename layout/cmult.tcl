@@ -152,9 +152,9 @@ set rows {
     {xin_xmb xin_xmt1 xin_xmt2 xin_xmt3 xin_xmt4 xin_xmny xin_xmnx
      xout_xmb xout_xmt1 xout_xmt2 xout_xmt3 xout_xmt4 xout_xmny xout_xmni xout_xmnd xout_xmno}
     {{dnw xin_xm1 xin_xm2} {dnw xin_xm5} {dnw xin_xm6 xin_xm7}}
-    {{dnw xout_xm1 xout_xm2} {dnw xout_xm5} {dnw xout_xm6 xout_xm7}}
+    {{dnw xout_xm1 xout_xm2} {dnw xout_xm5} {dnw xout_xm6 xout_xm7} xout_xm3 xout_xm4}
     {xin_xm3 xin_xm4 xin_xmpy xin_xmpx xin_xm8 xin_xm9 xin_xm10
-     xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
+     xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
 }
 
 # MIM plates are laid over the rows in this order, as tall as each row.
@@ -882,9 +882,11 @@ foreach channel $channels {
 # Heights
 # ================================================================
 proc need {lower upper} {
-    global row_gap row_gap_dnw
+    global row_gap row_gap_dnw gap margin_mim
     if {[has_class $lower dnw] || [has_class $upper dnw]} { return $row_gap_dnw }
-    return $row_gap
+    if {[has_class $lower pfet:*] || [has_class $upper pfet:*]} { return $row_gap }
+    if {[has_class $lower mim] || [has_class $upper mim]} { return $margin_mim }
+    return $gap
 }
 
 proc clear {line} {
