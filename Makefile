@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------
 VENV    := build/venv
 CONFIG  := signoff/ormcap.toml
+CELL    := signoff/cmult.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test channel signoff design crossings pending lock clean
+.PHONY: setup test layout channel signoff design crossings pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -19,21 +20,38 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	python3 -m pytest -q tests
 
+# ---- drawn multiplier ----------------------------------------------
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+# The generators write every device beside the top cell, so the folder
+# is emptied first.
+layout:
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	python3 layout/estimate.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmult.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep '^cmult:' $(LAYOUT_DIR)/magic.log
+	@test -s $(LAYOUT_DIR)/cmult.gds
+
 # ---- channel at typical -------------------------------------------
-channel: setup
+channel: setup layout
 	signoff sim $(CONFIG) ch --corner tt
 	signoff sim $(CONFIG) ch_tran --corner tt
 
 # ---- whole sign-off -----------------------------------------------
-signoff: setup
-	signoff run $(CONFIG)
+# Both configurations run whole, and either failing fails the target.
+signoff: setup layout
+	@status=0; \
+	signoff run $(CELL) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # ---- benches without rows, every corner, one at a time ----------
 DESIGN_BENCHES := vcii_ports vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick cmult_peak
 CORNERS        := tt ss_cold ss_hot ff_cold ff_hot
 
 # A run that fails is kept in the record and fails the target.
-design: setup
+design: setup layout
 	@mkdir -p build && : > build/design.txt
 	@status=0; for bench in $(DESIGN_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner >> build/design.txt 2>&1 || status=1; \
@@ -42,7 +60,7 @@ design: setup
 # ---- crossings of the ranges, outside CI ------------------------
 # Each block's shortest bench at the corners of benches/crossings.toml.
 # The table lands in build/crossings.md, misses included.
-crossings: setup
+crossings: setup layout
 	@mkdir -p build
 	python3 benches/crossings.py build/crossings.md 4
 
@@ -54,18 +72,3 @@ lock:
 
 clean:
 	rm -rf build
-
-# ---- drawn multiplier ----------------------------------------------
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_DIR := build/layout
-
-.PHONY: layout
-
-# The generators write every device beside the top cell, so the folder
-# is emptied first.
-layout:
-	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
-	python3 layout/estimate.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmult.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
-	@grep '^cmult:' $(LAYOUT_DIR)/magic.log
-	@test -s $(LAYOUT_DIR)/cmult.gds

@@ -16,20 +16,16 @@ from meas import noise, raw, response  # noqa: E402
 
 
 def measure(work, head, netlist, code, vccd):
-    text = "\n".join([
-        f"* channel response and noise\n{head}\n.include {netlist}",
-        trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd)),
-        ".control",
-        "set filetype=binary",
-        "ac dec 40 10 10meg",
-        "write ac.raw v(out)",
-        "noise v(out) vin dec 40 10 100k",
-        "setplot noise1",
-        "write noise.raw onoise_spectrum",
-        ".endc",
-        ".end",
-    ])
-    trim.run(work, "measure", text)
+    channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
+    # KLU for the sweep only: it breaks .noise
+    trim.run(work, "response", "\n".join([
+        f"* channel response\n{head}\n.include {netlist}", channel,
+        ".option klu",
+        ".control", "set filetype=binary", "ac dec 40 10 10meg", "write ac.raw v(out)", ".endc", ".end"]))
+    trim.run(work, "noise", "\n".join([
+        f"* channel noise\n{head}\n.include {netlist}", channel,
+        ".control", "set filetype=binary", "noise v(out) vin dec 40 10 100k", "setplot noise1",
+        "write noise.raw onoise_spectrum", ".endc", ".end"]))
     ac = raw.plot(work / "ac.raw", "AC")
     spectrum = raw.plot(work / "noise.raw", "Noise Spectral")
     freq, out = ac.scale.real, ac["v(out)"]

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from meas import raw, response, spectrum  # noqa: E402
 
 TONES = [("100k", 100e3), ("250k", 250e3), ("500k", 500e3), ("1m", 1e6), ("5m", 5e6)]
-WINDOW = (40e-6, 60e-6)
+WINDOW = (25e-6, 45e-6)
 POINTS = 20000
 
 

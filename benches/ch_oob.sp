@@ -10,6 +10,10 @@ ch_oob  DC shift at out under large tones above the band
 .param code=5
 .param amp=0 freq=100k
 
+* KLU solves the extracted multiplier's matrix about three times
+* faster; this deck runs no .noise, which KLU would break
+.option klu
+
 * ---- supplies and references -------------------------------------
 vdd   vdda 0 {vdd}
 vdds  vdds 0 {vdd}
@@ -41,13 +45,13 @@ xsamp out cs samp vdds 0 sampler
 set filetype=binary
 set appendwrite
 save v(out)
-tran 5n 60u 0 5n
+tran 10n 45u 0 10n
 write ch_oob.raw v(out)
 foreach tone 100k 250k 500k 1meg 5meg
   alterparam amp=0.5
   alterparam freq=$tone
   reset
-  tran 5n 60u 0 5n
+  tran 10n 45u 0 10n
   write ch_oob.raw v(out)
 end
 .endc

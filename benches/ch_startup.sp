@@ -8,6 +8,10 @@ ch_startup  channel start-up from a 10 us supply ramp
 .include cells/ormcap.sp
 .param code=5
 
+* KLU solves the extracted multiplier's matrix about three times
+* faster; this deck runs no .noise, which KLU would break
+.option klu
+
 * ---- supplies and references ramp together -----------------------
 vdd   vdda 0 pwl(0 0 10u {vdd})
 vdds  vdds 0 pwl(0 0 10u {vdd})

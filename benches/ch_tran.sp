@@ -9,6 +9,10 @@ ch_tran  sampled 1 kHz tone through the channel
 .include cells/ormcap.sp
 .param code=5
 
+* KLU solves the extracted multiplier's matrix about three times
+* faster; this deck runs no .noise, which KLU would break
+.option klu
+
 * the held sample floats on cs, so the default 1e-3 relative tolerance
 * (1.7 mV there) would leave numerical steps as large as the harmonics
 .option reltol=1e-4

@@ -41,10 +41,10 @@ xsamp out cs samp vdds 0 sampler
 * an inner loop leaves an open amplifier inside the outer loop, whose
 * poles then lie in the right half-plane and no margin can be read.
 vp_m1   n1     mx1   dc 0 ac 0
-lo_m1   mx1    nx1   {1p + (1 - outer)*1g}
+lo_m1   mx1    nx1   {1e-12 + (1 - outer)*1e9}
 ip_m1   0      nx1   dc 0 ac 0
 vp_m2   n2     mx2   dc 0 ac 0
-lo_m2   mx2    nx2   {1p + (1 - outer)*1g}
+lo_m2   mx2    nx2   {1e-12 + (1 - outer)*1e9}
 ip_m2   0      nx2   dc 0 ac 0
 
 * ---- probes: conveyor Y and Z loops ------------------------------

@@ -31,7 +31,8 @@ xrf_1  src  rf_1 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_2  rf_1 rf_2 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_3  rf_2 rf_3 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_4  rf_3 n    0 sky130_fd_pr__res_high_po_0p69 l=32.86
-xdut   n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
+* every loop's sense pin joined to its node, as in the channel
+xdut   n n yin yin z z yout yout zo zo vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
 cw_n   n 0 100f
 ikick  0 n pulse(0 1u 2u 2n 2n 50n 1)
 

@@ -9,6 +9,10 @@ cmult_loop  multiplier loops at n1 and n2 in the whole channel
 .param gate=1
 .param outer=1
 
+* KLU solves the extracted multiplier's matrix about three times
+* faster; this deck runs no .noise, which KLU would break
+.option klu
+
 .control
 set filetype=binary
 set appendwrite
@@ -22,11 +26,11 @@ foreach setting 99 0 15
   end
   foreach loop m1 m2
     alter vp_$loop acmag=1
-    ac dec 40 100 1g
+    ac dec 20 1k 300meg
     write cmult_loop.raw $vectors
     alter vp_$loop acmag=0
     alter ip_$loop acmag=1
-    ac dec 40 100 1g
+    ac dec 20 1k 300meg
     write cmult_loop.raw $vectors
     alter ip_$loop acmag=0
   end

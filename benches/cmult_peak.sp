@@ -10,6 +10,10 @@ cmult_peak  DC shift of n under full-scale tones above the band
 .param code=5
 .param amp=0 freq=1meg
 
+* KLU solves the extracted multiplier's matrix about three times
+* faster; this deck runs no .noise, which KLU would break
+.option klu
+
 * ---- supply, references and bias ---------------------------------
 vdd    vdda 0 {vdd}
 vvcm   vcmsrc 0 1.7
@@ -33,7 +37,8 @@ xrf_1  src  rf_1 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_2  rf_1 rf_2 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_3  rf_2 rf_3 0 sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf_4  rf_3 n    0 sky130_fd_pr__res_high_po_0p69 l=32.86
-xdut   n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
+* every loop's sense pin joined to its node, as in the channel
+xdut   n n yin yin z z yout yout zo zo vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
 cw_n   n 0 100f
 
 .control

@@ -28,7 +28,8 @@ rt0    t0 trim0 1k
 vin    src 0 dc 1.7 ac 1
 rf     src drive 64k
 vsense drive n 0
-xdut   n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
+* every loop's sense pin joined to its node, as in the channel
+xdut   n n yin yin z z yout yout zo zo vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda 0 cmult
 cw_n   n 0 100f
 
 .control

@@ -10,6 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -87,14 +88,17 @@ def run(work, name, text):
 
 
 def search(work, base_header, netlist):
-    """The code nearest TARGET_HZ at 27 C and 3.3 V of this process, and the corner of every code."""
+    """The code nearest TARGET_HZ at 27 C and 3.3 V of this process, and the corner of every code.
+
+    A code whose corner lies beyond 45 kHz, the end of its sweep, is
+    not chosen."""
     head = header(base_header, temp=SEARCH_TEMP, vdd=SEARCH_VDD, vccd=SEARCH_VCCD)
     lines = [f"* trim search\n{head}\n.include {netlist}", CHANNEL.format(root=ROOT, **bits(0, 0.0))]
-    lines.append(".control\nset filetype=binary\nset appendwrite")
+    lines.append(".option klu\n.control\nset filetype=binary\nset appendwrite")
     for code in CODES:
         for name, value in bits(code, SEARCH_VCCD).items():
             lines.append(f"alter v{name} dc={value}")
-        lines.append("ac dec 50 100 200k\nwrite trim.raw v(out)")
+        lines.append("ac dec 40 500 45k\nwrite trim.raw v(out)")
     lines.append(".endc\n.end\n")
     (Path(work) / "trim.raw").unlink(missing_ok=True)
     run(work, "trim", "\n".join(lines))
@@ -102,7 +106,16 @@ def search(work, base_header, netlist):
     plots = raw.read(Path(work) / "trim.raw")
     if len(plots) != len(CODES):
         raise RunError(f"trim search wrote {len(plots)} of {len(CODES)} sweeps")
-    corners = [response.corner_hz(p.scale.real, p["v(out)"], reference_hz=100) for p in plots]
-    code = min(CODES, key=lambda c: abs(corners[c] - TARGET_HZ))
-    (Path(work) / "trim_corners.txt").write_text("".join(f"{c} {f / 1e3:.3f}\n" for c, f in enumerate(corners)))
+    corners = []
+    for plot in plots:
+        try:
+            corners.append(response.corner_hz(plot.scale.real, plot["v(out)"], reference_hz=500))
+        except response.MeasureError:
+            corners.append(None)
+    found = [code for code in CODES if corners[code] is not None]
+    if not found:
+        raise RunError("no code has its corner below 45 kHz")
+    code = min(found, key=lambda c: abs(corners[c] - TARGET_HZ))
+    (Path(work) / "trim_corners.txt").write_text(
+        "".join(f"{c} {'outside' if f is None else f'{f / 1e3:.3f}'}\n" for c, f in enumerate(corners)))
     return code, corners

@@ -1,16 +1,13 @@
 * ----------------------------------------------------------------
 * cmult.sp  grounded VCII capacitance multiplier, 80 pF
 * ----------------------------------------------------------------
-* cmult_core brings each loop's sense wire out on a pin of its own,
-* so that a testbench can break the loop with a probe: the multiplier
-* loop at n (nx), and the Y and Z loops of both conveyors. cmult ties
-* every pair and is the cell that the channel uses.
+* Each loop's sense wire is a pin of its own: the multiplier loop at n
+* (nx, the output conveyor's X) and the Y and Z loops of both conveyors
+* (ys_in, zs_in, ys_out, zs_out beside yin, z, yout, zo). The channel
+* joins every pair, so that a testbench can break any loop in the drawn
+* and extracted cell.
 
-.subckt cmult n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
-xcore n n yin yin z z yout yout zo zo vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa cmult_core
-.ends cmult
-
-.subckt cmult_core n nx yin ys_in z zs_in yout ys_out zo zs_out vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
+.subckt cmult n nx yin ys_in z zs_in yout ys_out zo zs_out vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa
 
 * ---- C1, 8 pF in four 2 pF plates --------------------------------
 * top plate on n, so the bottom plate's substrate capacitance sits on
@@ -124,11 +121,4 @@ xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * about 0.45 pF, so fN stays above 0.45 MHz at the top code
 xcn nn vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* ---- estimated wire loads ----------------------------------------
-cw_n   n    vssa 50f
-cw_nn  nn   vssa 20f
-cw_yin yin  vssa 20f
-cw_z   z    vssa 20f
-cw_yo  yout vssa 20f
-
-.ends cmult_core
+.ends cmult

@@ -27,7 +27,7 @@ dev xin_xmt2  nfet {xin.g ib_in vssa vssa}          {w 8  l 2}
 dev xin_xmt3  nfet {xin.tz ib_in vssa vssa}         {w 4  l 2}
 dev xin_xmt4  nfet {z ib_in vssa vssa}              {w 12 l 2}
 dev xin_xm1   nfet {xin.a vcm xin.ts xin.ts}        {w 40 l 2}
-dev xin_xm2   nfet {xin.dy yin xin.ts xin.ts}       {w 40 l 2}
+dev xin_xm2   nfet {xin.dy ys_in xin.ts xin.ts}     {w 40 l 2}
 dev xin_xm3   pfet {xin.dy xin.dy vdda vdda}        {w 4  l 2}
 dev xin_xm4   pfet {xin.a xin.dy vdda vdda}         {w 4  l 2}
 dev xin_xca   mim  {xin.a xin.ca}                   {w 13 l 13}
@@ -46,7 +46,7 @@ dev xin_xcny  mim  {xin.sny vssa}                   {w 22 l 22}
 dev xin_xcpx  mim  {vdda xin.spx}                   {w 22 l 22}
 dev xin_xcnx  mim  {xin.snx vssa}                   {w 22 l 22}
 dev xin_xm6   nfet {xin.b nn xin.tz xin.tz}         {w 40 l 4}
-dev xin_xm7   nfet {xin.dz z xin.tz xin.tz}         {w 40 l 4}
+dev xin_xm7   nfet {xin.dz zs_in xin.tz xin.tz}     {w 40 l 4}
 dev xin_xm8   pfet {xin.dz xin.dz vdda vdda}        {w 4  l 2}
 dev xin_xm9   pfet {xin.b xin.dz vdda vdda}         {w 4  l 2}
 dev xin_xm10  pfet {z xin.b vdda vdda}              {w 24 l 2}
@@ -60,7 +60,7 @@ dev xout_xmt2 nfet {xout.g ib_out vssa vssa}        {w 8  l 2}
 dev xout_xmt3 nfet {xout.tz ib_out vssa vssa}       {w 2  l 2}
 dev xout_xmt4 nfet {zo ib_out vssa vssa}            {w 4  l 2}
 dev xout_xm1  nfet {xout.a vcm xout.ts xout.ts}     {w 10 l 4}
-dev xout_xm2  nfet {xout.dy yout xout.ts xout.ts}   {w 10 l 4}
+dev xout_xm2  nfet {xout.dy ys_out xout.ts xout.ts} {w 10 l 4}
 dev xout_xm3  pfet {xout.dy xout.dy vdda vdda}      {w 4  l 8}
 dev xout_xm4  pfet {xout.a xout.dy vdda vdda}       {w 4  l 8}
 dev xout_xca  mim  {xout.a vssa}                    {w 22 l 22}
@@ -78,9 +78,9 @@ dev xout_xrni res  {xout.sni vssa}                  {w 0.35 l 150}
 dev xout_xcpi mim  {vdda xout.spi}                  {w 22 l 22}
 dev xout_xcni mim  {xout.sni vssa}                  {w 22 l 22}
 dev xout_xmpd pfet {xout.pi xout.pi xout.spd vdda}  {w 20 l 1}
-dev xout_xmpo pfet {n xout.pi xout.spo vdda}        {w 20 l 1}
+dev xout_xmpo pfet {nx xout.pi xout.spo vdda}       {w 20 l 1}
 dev xout_xmnd nfet {xout.ni xout.ni xout.snd vssa}  {w 20 l 1}
-dev xout_xmno nfet {n xout.ni xout.sno vssa}        {w 20 l 1}
+dev xout_xmno nfet {nx xout.ni xout.sno vssa}       {w 20 l 1}
 dev xout_xrpd res  {vdda xout.spd}                  {w 0.35 l 150}
 dev xout_xrpo res  {vdda xout.spo}                  {w 0.35 l 150}
 dev xout_xrnd res  {xout.snd vssa}                  {w 0.35 l 150}
@@ -89,8 +89,8 @@ dev xout_xcpd mim  {vdda xout.spd}                  {w 22 l 22}
 dev xout_xcpo mim  {vdda xout.spo}                  {w 22 l 22}
 dev xout_xcnd mim  {xout.snd vssa}                  {w 22 l 22}
 dev xout_xcno mim  {xout.sno vssa}                  {w 22 l 22}
-dev xout_xm6  nfet {xout.b n xout.tz xout.tz}       {w 10 l 1}
-dev xout_xm7  nfet {xout.dz zo xout.tz xout.tz}     {w 10 l 1}
+dev xout_xm6  nfet {xout.b nx xout.tz xout.tz}      {w 10 l 1}
+dev xout_xm7  nfet {xout.dz zs_out xout.tz xout.tz} {w 10 l 1}
 dev xout_xm8  pfet {xout.dz xout.dz vdda vdda}      {w 2  l 2}
 dev xout_xm9  pfet {xout.b xout.dz vdda vdda}       {w 2  l 2}
 dev xout_xm10 pfet {zo xout.b vdda vdda}            {w 8  l 2}
@@ -1070,7 +1070,7 @@ foreach entry $cuts {
 # ================================================================
 # Each port is labelled at the left end of its first track.
 set number 0
-foreach port {n vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
+foreach port {n nx yin ys_in z zs_in yout ys_out zo zs_out vcm trim3 trim2 trim1 trim0 ib_in ib_out vdda vssa} {
     incr number
     set ty [lindex [dict get $track_ys $port] 0]
     set lo ""

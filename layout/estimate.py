@@ -63,9 +63,9 @@ def devices(cells, name, prefix=""):
 
 def block(path):
     head = path.split(".")[0]
-    if path.startswith("xcore.xin"):
+    if path.startswith("xin."):
         return "xin"
-    if path.startswith("xcore.xout"):
+    if path.startswith("xout."):
         return "xout"
     leaf = path.split(".")[-1]
     if re.match(r"xc1", leaf):
@@ -124,7 +124,7 @@ def main():
 
     # ---- one generator call per distinct device ------------------
     # The multiplier's own 0p69 units are drawn as one array in one ring.
-    units = [path for path, model, nets, size in found if model.endswith("0p69") and not path.startswith(("xcore.xin", "xcore.xout"))]
+    units = [path for path, model, nets, size in found if model.endswith("0p69") and not path.startswith(("xin.", "xout."))]
     array = ("sky130_fd_pr__res_high_po_0p69", {"l": 20.12, "nx": len(units) + ARRAY_DUMMIES, "viagl": 100})
     calls, plan = [(array[0], tuple(sorted(array[1].items())))], []
     for path, model, nets, size in found:
