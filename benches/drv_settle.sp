@@ -1,113 +1,66 @@
-drv_settle: adc_drv settling of a 1 V kickback on the sampler, both directions
+drv_settle  sampler kickback through the whole channel, both directions
 * ----------------------------------------------------------------
-* drv_settle.sp  adc_drv kickback settling into the sampler
+* drv_settle.sp  channel output settling into the sampler
 * ----------------------------------------------------------------
+* Two channels run side by side, one for each direction. Each cs is
+* preset 1 V away from its input, holds for 300 ns and is then
+* sampled. The sampler's clock inverters have their own supply, so
+* i(vdd) is the channels' own current.
+.include cells/cmult.sp
+.include cells/ormcap.sp
+.param code=5
 
-* ================================================================
-* Supplies and references
-* ================================================================
-vdd     vdda    0       {vdd}
-vmid1   vdda    mid     0
-rmid1   mid     half    100k
-rmid2   half    0       100k
-vcmsrc  vcmref  0       1.7
-rcm     vcmref  vcm     10
+* cs floats in hold, and the settling band is 1e-4 of the signal
+.option reltol=1e-5
 
-* ================================================================
-* Clocks
-* ================================================================
-* samp rises at 400 ns with a 2 ns edge, through 50 ohm
-vsamp   sampsrc 0       pwl(0 0 400n 0 402n {vdd})
-rsamp   sampsrc samp    50
+* ---- supplies and references -------------------------------------
+vdd   vdda 0 {vdd}
+vdds  vdds 0 {vdd}
+vvcm  vcmsrc 0 1.7
+rvcm  vcmsrc vcm 10
+irefu vdda irefu 10u
+irefd vdda irefd 10u
 
-* preset switches close until 100 ns, then cs holds for 300 ns
-vpre    ctl     0       pwl(0 1 100n 1 101n 0)
-.model  swpre   sw      vt=0.5 vh=0.1 ron=50 roff=1e13
+* ---- trim pins at the process's code -----------------------------
+vt3   t3 0 {vccd*floor(code/8)}
+vt2   t2 0 {vccd*(floor(code/4)-2*floor(code/8))}
+vt1   t1 0 {vccd*(floor(code/2)-2*floor(code/4))}
+vt0   t0 0 {vccd*(code-2*floor(code/2))}
+rt3   t3 trim3 1k
+rt2   t2 trim2 1k
+rt1   t1 trim1 1k
+rt0   t0 trim0 1k
 
-* ================================================================
-* Rising: in at 2.2 V, cs preset to 1.2 V
-* ================================================================
-vinu    srcu    0       2.2
-rinu    srcu    inpu    64k
-cinu    inpu    vcm     80p
-iibu    vdda    ibu     5u
-vddu    vdda    vddau   0
-xdrvu   inpu    outu    ibu     vddau   0       adc_drv
-xsamu   outu    csu     samp    vdda    0       sampler
-vpreu   preu    0       1.2
-spreu   csu     preu    ctl     0       swpre
+* ---- sampling clock ----------------------------------------------
+* samp rises at 400 ns with a 2 ns edge and stays high to the end
+vsamp sampsrc 0 pwl(0 0 400n 0 402n {vdd})
+rsamp sampsrc samp 50
 
-* ================================================================
-* Falling: in at 1.2 V, cs preset to 2.2 V
-* ================================================================
-vind    srcd    0       1.2
-rind    srcd    inpd    64k
-cind    inpd    vcm     80p
-iibd    vdda    ibd     5u
-vddd    vdda    vddad   0
-xdrvd   inpd    outd    ibd     vddad   0       adc_drv
-xsamd   outd    csd     samp    vdda    0       sampler
-vpred   pred    0       2.2
-spred   csd     pred    ctl     0       swpre
+* ---- cs preset ---------------------------------------------------
+* The converter's preset is a bench switch that opens at 100 ns.
+vpre  ctl 0 pwl(0 1 100n 1 101n 0)
+.model swpre sw vt=0.5 vh=0.1 ron=50 roff=1e13
+
+* ---- rising: in at 2.2 V, cs from 1.2 V --------------------------
+vinu  srcu 0 2.2
+rsrcu srcu inu 200
+xdutu inu outu vcm irefu trim3 trim2 trim1 trim0 vdda 0 ormcap
+xsamu outu csu samp vdds 0 sampler
+vpreu preu 0 1.2
+spreu csu preu ctl 0 swpre
+
+* ---- falling: in at 1.2 V, cs from 2.2 V -------------------------
+vind  srcd 0 1.2
+rsrcd srcd ind 200
+xdutd ind outd vcm irefd trim3 trim2 trim1 trim0 vdda 0 ormcap
+xsamd outd csd samp vdds 0 sampler
+vpred pred 0 2.2
+spred csd pred ctl 0 swpre
 
 .control
-save v(samp) v(half) v(outu) v(csu) v(outd) v(csd) i(vddu) i(vddd)
-tran 0.1n 1000n 0 0.2n
-
-* ----------------------------------------------------------------
-* quiescent current and hold
-* ----------------------------------------------------------------
-meas tran iq_up avg i(vddu) from=50n to=95n
-meas tran iq_dn avg i(vddd) from=50n to=95n
-let iq_ua = 1e6*iq_up
-meas tran ipk_up max i(vddu) from=400n to=500n
-let ipeak_ma = 1e3*ipk_up
-meas tran csu_held find v(csu) at=399n
-meas tran csd_held find v(csd) at=399n
-let hold_up_mv = 1000*abs(csu_held - 1.2)
-let hold_dn_mv = 1000*abs(csd_held - 2.2)
-let hold_err_mv = hold_up_mv
-if hold_dn_mv > hold_err_mv
-  let hold_err_mv = hold_dn_mv
-end
-
-* ----------------------------------------------------------------
-* settling to 200 uV of the final value
-* ----------------------------------------------------------------
-meas tran t_close when v(samp)=v(half) rise=1
-meas tran outu_end find v(outu) at=1000n
-meas tran csu_end  find v(csu)  at=1000n
-meas tran outd_end find v(outd) at=1000n
-meas tran csd_end  find v(csd)  at=1000n
-let err_outu = abs(v(outu) - outu_end)
-let err_csu  = abs(v(csu)  - csu_end)
-let err_outd = abs(v(outd) - outd_end)
-let err_csd  = abs(v(csd)  - csd_end)
-meas tran t_outu when err_outu=200u cross=last
-meas tran t_csu  when err_csu=200u  cross=last
-meas tran t_outd when err_outd=200u cross=last
-meas tran t_csd  when err_csd=200u  cross=last
-let settle_up_ns = 1e9*(t_csu - t_close)
-if t_outu > t_csu
-  let settle_up_ns = 1e9*(t_outu - t_close)
-end
-let settle_down_ns = 1e9*(t_csd - t_close)
-if t_outd > t_csd
-  let settle_down_ns = 1e9*(t_outd - t_close)
-end
-let settle_ns = settle_up_ns
-if settle_down_ns > settle_ns
-  let settle_ns = settle_down_ns
-end
-
-* ----------------------------------------------------------------
-* figures
-* ----------------------------------------------------------------
-echo "iq_ua = $&iq_ua"
-echo "ipeak_ma = $&ipeak_ma"
-echo "hold_err_mv = $&hold_err_mv"
-echo "settle_up_ns = $&settle_up_ns"
-echo "settle_down_ns = $&settle_down_ns"
-echo "settle_ns = $&settle_ns"
+set filetype=binary
+save v(samp) v(outu) v(csu) v(outd) v(csd) v(xdutu.n2) v(xdutd.n2) i(vdd)
+tran 0.1n 2000n 0 0.2n
+write drv_settle.raw v(samp) v(outu) v(csu) v(outd) v(csd) v(xdutu.n2) v(xdutd.n2) i(vdd)
 .endc
 .end
