@@ -18,14 +18,26 @@ xmpbc  vbpc  vbpc  vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=2   ad=0.5 
 xmpsn  vabn  vbp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=4   ad=4     as=4     pd=17   ps=17   $ 10 uA NMOS class-AB stack
 
 * class-AB reference stacks
-xmpd1  tp    tp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=5.8  l=0.5 ad=2.9   as=2.9   pd=12.6 ps=12.6 $ 1/26 of xmpo
+xmpd1  tp    tp    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=5.8  l=0.5 ad=2.9   as=2.9   pd=12.6 ps=12.6 $ 1/52 of xmpo
 xmpd2  vabp  vabp  tp    tp    sky130_fd_pr__pfet_g5v0d10v5 w=14   l=1   ad=7     as=7     pd=29   ps=29   $ matches xmabp, own n-well as xmabp
 xmnd2  vabn  vabn  tn    vssa  sky130_fd_pr__nfet_g5v0d10v5 w=5    l=1   ad=2.5   as=2.5   pd=11   ps=11   $ matches xmabn
-xmnd1  tn    tn    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.1  l=0.5 ad=1.05  as=1.05  pd=5.2  ps=5.2  $ 1/26 of xmno
+xmnd1  tn    tn    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=2.1  l=0.5 ad=1.05  as=1.05  pd=5.2  ps=5.2  $ 1/52 of xmno
 
 * input pair
-xm1    fb    inp   tail  tail  sky130_fd_pr__nfet_g5v0d10v5 w=400  l=3   ad=120   as=120   pd=450  ps=450  nf=16 $ isolated p-well tied to source, so Vt carries no body effect
-xm2    fa    inn   tail  tail  sky130_fd_pr__nfet_g5v0d10v5 w=400  l=3   ad=120   as=120   pd=450  ps=450  nf=16 $ 1200 um2 for NMOS 1/f noise, weak inversion, fT near 45 MHz
+xm1    fb    inp   tail  bw    sky130_fd_pr__nfet_g5v0d10v5 w=350  l=1.5 ad=105   as=105   pd=394  ps=394  nf=14 $ 525 um2, the least gate area that holds the 8 uV noise budget
+xm2    fa    inn   tail  bw    sky130_fd_pr__nfet_g5v0d10v5 w=350  l=1.5 ad=105   as=105   pd=394  ps=394  nf=14 $ weak inversion, fT near 100 MHz
+
+* pair well
+* The pair's isolated p-well is held at the tail's DC through 50 kOhm and
+* kept still above 1 MHz by 5 pF. With the well on the tail, the sampler's
+* kick at inn reached inp through the gate-to-well capacitance and rang
+* the multiplier at n2 for up to 300 ns.
+xrb1   tail  rb1   vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
+xrb2   rb1   rb2   vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
+xrb3   rb2   rb3   vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
+xrb4   rb3   rb4   vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
+xrb5   rb4   bw    vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
+xcb    bw    vssa  sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                      $ 5 pF
 
 * folded cascode
 xmp3   fa    vbp   vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=48   l=4   ad=24    as=24    pd=97   ps=97   $ 60 uA, long with Vov near 0.45 V for low 1/f noise
@@ -40,8 +52,8 @@ xmn3   nd    nd    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   ad=2   
 xmn4   ng    nd    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   ad=2     as=2     pd=9    ps=9
 
 * output stage
-xmpo   out   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=150  l=0.5 ad=75    as=75    pd=301  ps=301  $ 320 uA at rest, gm 3.1 mS
-xmno   out   ng    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=54   l=0.5 ad=27    as=27    pd=109  ps=109  $ 320 uA at rest, gm 3.2 mS
+xmpo   out   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300  l=0.5 ad=150   as=150   pd=601  ps=601  $ 640 uA at rest, so out recovers from the kick before it reaches n2
+xmno   out   ng    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=108  l=0.5 ad=54    as=54    pd=217  ps=217  $ 640 uA at rest
 
 * Miller compensation
 * Unity gain is held near 15 MHz, because the pair's own fT and the summing-mirror
