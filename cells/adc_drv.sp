@@ -29,7 +29,7 @@ xm2    fa    inn   tail  bw    sky130_fd_pr__nfet_g5v0d10v5 w=350  l=1.5 ad=105 
 
 * pair well
 * The pair's isolated p-well is held at the tail's DC through 50 kOhm and
-* kept still above 1 MHz by 5 pF. With the well on the tail, the sampler's
+* kept still above 1 MHz by 5 pF to vssa. With the well on the tail, the sampler's
 * kick at inn reached inp through the gate-to-well capacitance and rang
 * the multiplier at n2 for up to 300 ns.
 xrb1   tail  rb1   vssa  sky130_fd_pr__res_high_po_0p69 l=20.12
@@ -52,12 +52,12 @@ xmn3   nd    nd    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   ad=2   
 xmn4   ng    nd    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=4   ad=2     as=2     pd=9    ps=9
 
 * output stage
-xmpo   out   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300  l=0.5 ad=150   as=150   pd=601  ps=601  $ 640 uA at rest, so out recovers from the kick before it reaches n2
+xmpo   out   pg    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=300  l=0.5 ad=150   as=150   pd=601  ps=601  $ 640 uA at rest, gm near 6 mS for a short recovery from the kick
 xmno   out   ng    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=108  l=0.5 ad=54    as=54    pd=217  ps=217  $ 640 uA at rest
 
 * Miller compensation
-* Unity gain is held near 15 MHz, because the pair's own fT and the summing-mirror
-* pole together cost about 25 degrees there.
+* Unity gain lies between 11 and 21 MHz in the channel, below the pair's fT
+* and the summing-mirror pole near 150 MHz.
 xccp   pg    out   sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6                                                  $ 2 pF
 xccn   ng    out   sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6                                                  $ 2 pF
 
