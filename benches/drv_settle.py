@@ -35,8 +35,10 @@ def close_time(time, samp, vdd):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def rest_value(time, out):
+def rest_value(time, out, start):
     """Mean of out before the switch closes; it must hold still there."""
+    if REST[1] >= start:
+        raise response.MeasureError("the switch closes inside the rest window")
     window = (time >= REST[0]) & (time <= REST[1])
     if np.count_nonzero(window) < 10:
         raise response.MeasureError("too few points before the switch closes")
@@ -59,7 +61,7 @@ def settling(run, time, start, suffix):
     node = run[f"v(xdut{suffix}.n2)"].real
 
     # The record must stay inside the band for QUIET after settling, or it is refused.
-    rest = rest_value(time, out)
+    rest = rest_value(time, out, start)
     settled = max(settle.settling_time(time, wave, start, TOLERANCE, final=rest) for wave in (out, cs))
     if start + settled > time[-1] - QUIET:
         raise response.MeasureError(f"out{suffix} settles {settled * 1e9:.0f} ns after the edge, too near the record's end")
