@@ -47,7 +47,7 @@ signoff: setup layout
 	exit $$status
 
 # ---- benches without rows, every corner, one at a time ----------
-DESIGN_BENCHES := vcii_ports vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick cmult_peak
+DESIGN_BENCHES := drv_alone vcii_ports vcii_noise ota_noise ota_thd drv_noise samp_ron bias_check cmult_kick cmult_peak
 CORNERS        := tt ss_cold ss_hot ff_cold ff_hot
 
 # A run that fails is kept in the record and fails the target.

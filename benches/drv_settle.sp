@@ -12,6 +12,7 @@ drv_settle  sampler kickback through the whole channel, both directions
 
 * cs floats in hold, and the settling band is 1e-4 of the signal
 .option reltol=1e-5
+.option klu
 
 * ---- supplies and references -------------------------------------
 vdd   vdda 0 {vdd}
