@@ -11,8 +11,6 @@
 xmb    ib   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 * Y amplifier tail, 5 uA
 xmt1   ts   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
-* gate buffer sink, 10 uA
-xmt2   g    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
 * Z buffer tail, 2.5 uA
 xmt3   tz   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2  l=2 ad=1  as=1  pd=5  ps=5
 * Z output sink, 5 uA, since Z is not loaded in the multiplier
@@ -21,36 +19,32 @@ xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=
 * ================================================================
 * Y amplifier
 * ================================================================
-* Y sees R2 (50 kOhm), so the loop has a gain near 6 beyond the amplifier.
-* The pair is kept at low gm (W/L 2.5, 2.5 uA), and at 40 um2 each its
-* gate capacitance still leaves the Y pole of R2 above 30 MHz.
-xm1    a    vcm  ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
-xm2    dy   ys   ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
+* The amplifier drives the gate line g itself. A follower would hold g
+* a threshold below the amplifier's output, and at ss_cold the output
+* then reached the supply on the sinking peaks of out-of-band tones.
+xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
+xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
 * long loads, low gm, to keep their noise off the input
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
-xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
+xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
 
-* dominant pole at a, 1 pF
-xca    a    vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* ================================================================
-* Gate buffer
-* ================================================================
-* bulk tied to g (isolated p-well) to keep a one threshold above g
-xm5    vdda a    g    g    sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+* dominant pole on the gate line, NMOS and PMOS gate capacitors in
+* parallel so that one of them stays inverted over the whole swing of g
+xcgn   vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Y port pair
 * ================================================================
-* Class AB as in vcii_p, at 3.6 uA rest (2.1 uA at ss_cold, 5.4 uA at
-* ff_hot). 150 kOhm keeps 0.55 V of degeneration at rest and leaves room
-* for the larger in-band currents of the output side.
+* Class AB on the shared gate line, no bypass. 100 kOhm holds the rest
+* current near 5 uA at tt and 3 uA at ss_cold, and the gate line moves
+* by only half a volt for the 7 uA peaks of a 0.5 V tone at 250 kHz.
 xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xcpy   vdda spy  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcny   sny  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Replica pair and turning mirrors onto X
@@ -58,33 +52,37 @@ xcny   sny  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * replica of the Y pair on the same gate line
 xmpi   ni   g    spi  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xmni   pi   g    sni  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xrpi   vdda spi  vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xrni   sni  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xcpi   vdda spi  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcni   sni  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrpi   vdda spi  vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrni   sni  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xcpi   vssa spi  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcni   vdda sni  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * The PMOS mirror carries the NMOS replica current onto X and the NMOS
 * mirror the PMOS replica current, so X sources what enters Y.
-* Degenerated and bypassed like the Y pair, same sizes for matching.
 xmpd   pi   pi   spd  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xmpo   x    pi   spo  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xmnd   ni   ni   snd  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xmno   x    ni   sno  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xrpd   vdda spd  vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xrpo   vdda spo  vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xrnd   snd  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=150
-xcpd   vdda spd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcpo   vdda spo  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcnd   snd  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcno   sno  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrpd   vdda spd  vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrpo   vdda spo  vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrnd   snd  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+
+* 0.5 pF gate capacitors across the mirrors' degeneration, so that the
+* diode nodes stay near 1/gm at the multiplier's crossover. The NMOS
+* capacitors sit on the PMOS sources near vdda, the PMOS capacitors on
+* the NMOS sources near vssa, so each is inverted by about 2.5 V.
+xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
 * ================================================================
 * same topology as vcii_p at a third of the current
-xm6    b    x    tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5  as=5  pd=21 ps=21
-xm7    dz   zs   tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5  as=5  pd=21 ps=21
+xm6    b    x    tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5  as=5  pd=21 ps=21
+xm7    dz   zs   tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5  as=5  pd=21 ps=21
 xm8    dz   dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2  l=2 ad=1  as=1  pd=5  ps=5
 xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2  l=2 ad=1  as=1  pd=5  ps=5
 * four times the load density for 5 uA
