@@ -22,8 +22,8 @@ xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=
 * The amplifier drives the gate line g itself. A follower would hold g
 * a threshold below the amplifier's output, and at ss_cold the output
 * then reached the supply on the sinking peaks of out-of-band tones.
-xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
-xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5  as=5  pd=21 ps=21
+xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41
+xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41
 * long loads, low gm, to keep their noise off the input
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
 xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
@@ -72,10 +72,10 @@ xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 * diode nodes stay near 1/gm at the multiplier's crossover. The NMOS
 * capacitors sit on the PMOS sources near vdda, the PMOS capacitors on
 * the NMOS sources near vssa, so each is inverted by about 2.5 V.
-xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
@@ -90,7 +90,7 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=
 
 * Miller 0.2 pF, nulling resistor 25 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrz    cz   z    vssa sky130_fd_pr__res_high_po w=1 l=75
+xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=24
 
 .ends vcii_m_core
 

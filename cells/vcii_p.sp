@@ -21,16 +21,17 @@ xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6  as=6  pd=
 * ================================================================
 * Y amplifier
 * ================================================================
-* Pair bulks sit on the tail (isolated p-well) for headroom at ss_cold.
 * 80 um2 each keeps the pair's flicker near 30 nV/rtHz at 100 kHz.
-xm1    a    vcm  ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-xm2    dy   ys   ts   ts   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+* Bulks on vssa: the tail still has 0.5 V at ss_cold, and the pair
+* needs no deep n-well.
+xm1    a    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 
 * dominant pole at a (0.35 pF), lead zero near 35 MHz (13 kOhm)
 xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xra    ca   vssa vssa sky130_fd_pr__res_high_po w=1 l=40
+xra    ca   vssa vssa sky130_fd_pr__res_high_po w=0.35 l=12
 
 * ================================================================
 * Gate buffer
@@ -53,24 +54,24 @@ xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=
 xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
 * 1.2 MOhm, 0.55 V at rest: the ratio is set by these resistors in band
-xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=1200
-xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1200
-xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=1200
-xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=1200
+xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=800
+xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
+xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=800
+xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 
 * 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
 * and carries the large peaks of out-of-band tones
-xcpy   vdda spy  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcny   sny  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcpx   vdda spx  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcnx   snx  vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
 * ================================================================
 * two-stage Miller, NMOS pair in an isolated p-well for X down to 1.2 V
-xm6    b    x    tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-xm7    dz   zs   tz   tz   sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm6    b    x    tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm7    dz   zs   tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xm8    dz   dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 * six times the load density, so 15 uA at no systematic offset
@@ -78,7 +79,7 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=
 
 * Miller 0.40 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrz    cz   z    vssa sky130_fd_pr__res_high_po w=1 l=30
+xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=9
 
 .ends vcii_p_core
 
