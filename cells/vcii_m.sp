@@ -72,10 +72,10 @@ xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 * diode nodes stay near 1/gm at the multiplier's crossover. The NMOS
 * capacitors sit on the PMOS sources near vdda, the PMOS capacitors on
 * the NMOS sources near vssa, so each is inverted by about 2.5 V.
-xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+*xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+*xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+*xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+*xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
