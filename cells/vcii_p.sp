@@ -30,7 +30,7 @@ xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=
 xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 
 * dominant pole at a (0.35 pF), lead zero near 35 MHz (13 kOhm)
-xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xra    ca   vssa vssa sky130_fd_pr__res_high_po w=0.35 l=12
 
 * ================================================================
@@ -62,9 +62,9 @@ xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 * 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
 * and carries the large peaks of out-of-band tones
 xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+*xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+*xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
