@@ -92,6 +92,30 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=24
 
+* ================================================================
+* Estimated wire loads
+* ================================================================
+* by the run each net needs across the cell, the gate line and Y longest
+cw_g    g    vssa 50f
+cw_dy   dy   vssa 10f
+cw_ts   ts   vssa 10f
+cw_y    y    vssa 30f
+cw_spy  spy  vssa 20f
+cw_sny  sny  vssa 20f
+cw_spi  spi  vssa 20f
+cw_sni  sni  vssa 20f
+cw_pi   pi   vssa 20f
+cw_ni   ni   vssa 20f
+cw_spd  spd  vssa 20f
+cw_spo  spo  vssa 20f
+cw_snd  snd  vssa 20f
+cw_sno  sno  vssa 20f
+cw_x    x    vssa 30f
+cw_b    b    vssa 10f
+cw_dz   dz   vssa 10f
+cw_tz   tz   vssa 10f
+cw_z    z    vssa 10f
+
 .ends vcii_m_core
 
 * ================================================================

@@ -81,6 +81,25 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=9
 
+* ================================================================
+* Estimated wire loads
+* ================================================================
+* by the run each net needs across the cell, the gate line and Y longest
+cw_a    a    vssa 20f
+cw_g    g    vssa 50f
+cw_dy   dy   vssa 10f
+cw_ts   ts   vssa 10f
+cw_y    y    vssa 30f
+cw_spy  spy  vssa 20f
+cw_sny  sny  vssa 20f
+cw_spx  spx  vssa 20f
+cw_snx  snx  vssa 20f
+cw_x    x    vssa 30f
+cw_b    b    vssa 15f
+cw_dz   dz   vssa 10f
+cw_tz   tz   vssa 10f
+cw_z    z    vssa 20f
+
 .ends vcii_p_core
 
 * ================================================================
