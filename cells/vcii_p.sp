@@ -11,8 +11,6 @@
 xmb    ib   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 * Y amplifier tail, 10 uA
 xmt1   ts   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
-* gate buffer sink, 10 uA
-xmt2   g    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
 * Z buffer tail, 5 uA
 xmt3   tz   ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 * Z output sink, 15 uA for 12 uA peaks into R2
@@ -24,22 +22,10 @@ xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6  as=6  pd=
 * 80 um2 each keeps the pair's flicker near 30 nV/rtHz at 100 kHz.
 * Bulks on vssa: the tail still has 0.5 V at ss_cold, and the pair
 * needs no deep n-well.
-xm1    a    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
-xm4    a    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
-
-* dominant pole at a (0.35 pF), lead zero near 35 MHz (13 kOhm)
-xca    a    ca   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xra    ca   vssa vssa sky130_fd_pr__res_high_po w=0.35 l=12
-
-* ================================================================
-* Gate buffer
-* ================================================================
-* The follower drives the 0.26 pF gate line of the mirror, so that pole
-* sits near 100 MHz. Its bulk is tied to g (isolated p-well) to keep a
-* above g by only one threshold at 3.0 V.
-xm5    vdda a    g    g    sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 
 * ================================================================
 * Y to X mirror
@@ -62,9 +48,7 @@ xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 * 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
 * and carries the large peaks of out-of-band tones
 xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-*xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-*xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
@@ -85,7 +69,6 @@ xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=9
 * Estimated wire loads
 * ================================================================
 * by the run each net needs across the cell, the gate line and Y longest
-cw_a    a    vssa 20f
 cw_g    g    vssa 50f
 cw_dy   dy   vssa 10f
 cw_ts   ts   vssa 10f
