@@ -36,7 +36,7 @@ xr2_4 r2_3 r2_4 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
 xr2_5 r2_4 yout vssa sky130_fd_pr__res_high_po_0p35 l=9.09
 
 * lead across R2, at most CN / 2
-xc2 z yout sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+
 
 * ---- R3, 28 fixed units from N ------------------------------------
 * R3 = 28 + 2 code units, k = 5.6 to 11.6. The fixed part was set from
@@ -122,7 +122,8 @@ xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ---- CN: dominant pole at N --------------------------------------
 * about 0.45 pF, so fN stays above 0.45 MHz at the top code
-xcn nn vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrcn cnz vcm vssa sky130_fd_pr__res_high_po w=0.35 l=60
 
 * ---- estimated wire loads ----------------------------------------
 cw_n   n    vssa 50f
