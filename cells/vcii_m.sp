@@ -67,6 +67,10 @@ xrpd   vdda spd  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrpo   vdda spo  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrnd   snd  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+xcpd   vdda spd  sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcpo   vdda spo  sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcnd   snd  vssa sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcno   sno  vssa sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * 0.5 pF gate capacitors across the mirrors' degeneration, so that the
 * diode nodes stay near 1/gm at the multiplier's crossover. The NMOS

@@ -26,6 +26,7 @@ xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=
 xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
 xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
+xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=2 as=2 pd=6 ps=6
 
 * ================================================================
 * Y to X mirror
