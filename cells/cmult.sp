@@ -122,8 +122,8 @@ xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ---- CN: dominant pole at N --------------------------------------
 * about 0.45 pF, so fN stays above 0.45 MHz at the top code
-xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrcn cnz vcm vssa sky130_fd_pr__res_high_po w=0.35 l=60
+xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xrcn cnz vcm vssa sky130_fd_pr__res_high_po w=0.35 l=70
 
 * ---- estimated wire loads ----------------------------------------
 cw_n   n    vssa 50f
