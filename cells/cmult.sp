@@ -28,80 +28,69 @@ xrs2 rs1 yin vssa sky130_fd_pr__res_high_po_0p35 l=9.09
 xin  yin  ys_in  nn z  zs_in  vcm ib_in  vdda vssa vcii_p_core
 xout yout ys_out nx zo zs_out vcm ib_out vdda vssa vcii_m_core
 
-* ---- R2, five 10 kOhm units --------------------------------------
-xr2_1 z    r2_1 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr2_2 r2_1 r2_2 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr2_3 r2_2 r2_3 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr2_4 r2_3 r2_4 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr2_5 r2_4 yout vssa sky130_fd_pr__res_high_po_0p35 l=9.09
+* ---- R2, four 12.5 kOhm units -----------------------------------
+xr2_1 z     r2_1  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_2 r2_1  r2_2  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_3 r2_2  r2_3  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_4 r2_3  yout  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
-* lead across R2, at most CN / 2
-
-
-* ---- R3, 28 fixed units from N ------------------------------------
-* R3 = 28 + 2 code units, k = 5.6 to 11.6. The fixed part was set from
-* the loaded trim search, so that ss reaches 20 kHz near code 0 and ff
-* near code 13 with a code in hand at both ends.
-xr3_01 nn    r3_01 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_02 r3_01 r3_02 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_03 r3_02 r3_03 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_04 r3_03 r3_04 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_05 r3_04 r3_05 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_06 r3_05 r3_06 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_07 r3_06 r3_07 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_08 r3_07 r3_08 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_09 r3_08 r3_09 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_10 r3_09 r3_10 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_11 r3_10 r3_11 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_12 r3_11 r3_12 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_13 r3_12 r3_13 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_14 r3_13 r3_14 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_15 r3_14 r3_15 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_16 r3_15 r3_16 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_17 r3_16 r3_17 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_18 r3_17 r3_18 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_19 r3_18 r3_19 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_20 r3_19 r3_20 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_21 r3_20 r3_21 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_22 r3_21 r3_22 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_23 r3_22 r3_23 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_24 r3_23 r3_24 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_25 r3_24 r3_25 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_26 r3_25 r3_26 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_27 r3_26 r3_27 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xr3_28 r3_27 s3    vssa sky130_fd_pr__res_high_po_0p35 l=9.09
+* ---- R3, 20 fixed units from N -----------------------------------
+* R3 = 20 + 2 code units of R2 / 4, so k = 5.0 to 12.5 in steps of 0.5.
+* The loaded trim search picks code 1 for ff transistors with high res
+* and cap, and code 13 for ss transistors with low res and cap, which
+* leaves a code in hand at both ends at every corner and crossing.
+xr3_01 nn    r3_01 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_02 r3_01 r3_02 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_03 r3_02 r3_03 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_04 r3_03 r3_04 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_05 r3_04 r3_05 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_06 r3_05 r3_06 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_07 r3_06 r3_07 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_08 r3_07 r3_08 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_09 r3_08 r3_09 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_10 r3_09 r3_10 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_11 r3_10 r3_11 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_12 r3_11 r3_12 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_13 r3_12 r3_13 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_14 r3_13 r3_14 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_15 r3_14 r3_15 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_16 r3_15 r3_16 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_17 r3_16 r3_17 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_18 r3_17 r3_18 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_19 r3_18 r3_19 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_20 r3_19 s3    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
 * ---- R3 trim segments: 16, 8, 4 and 2 units ----------------------
-xt3_01 s3    t3_01 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_02 t3_01 t3_02 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_03 t3_02 t3_03 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_04 t3_03 t3_04 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_05 t3_04 t3_05 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_06 t3_05 t3_06 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_07 t3_06 t3_07 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_08 t3_07 t3_08 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_09 t3_08 t3_09 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_10 t3_09 t3_10 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_11 t3_10 t3_11 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_12 t3_11 t3_12 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_13 t3_12 t3_13 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_14 t3_13 t3_14 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_15 t3_14 t3_15 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt3_16 t3_15 s2    vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_1  s2    t2_1  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_2  t2_1  t2_2  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_3  t2_2  t2_3  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_4  t2_3  t2_4  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_5  t2_4  t2_5  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_6  t2_5  t2_6  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_7  t2_6  t2_7  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt2_8  t2_7  s1    vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt1_1  s1    t1_1  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt1_2  t1_1  t1_2  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt1_3  t1_2  t1_3  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt1_4  t1_3  s0    vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt0_1  s0    t0_1  vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xt0_2  t0_1  vcm   vssa sky130_fd_pr__res_high_po_0p35 l=9.09
+xt3_01 s3    t3_01 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_02 t3_01 t3_02 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_03 t3_02 t3_03 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_04 t3_03 t3_04 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_05 t3_04 t3_05 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_06 t3_05 t3_06 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_07 t3_06 t3_07 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_08 t3_07 t3_08 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_09 t3_08 t3_09 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_10 t3_09 t3_10 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_11 t3_10 t3_11 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_12 t3_11 t3_12 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_13 t3_12 t3_13 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_14 t3_13 t3_14 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_15 t3_14 t3_15 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt3_16 t3_15 s2    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_1  s2    t2_1  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_2  t2_1  t2_2  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_3  t2_2  t2_3  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_4  t2_3  t2_4  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_5  t2_4  t2_5  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_6  t2_5  t2_6  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_7  t2_6  t2_7  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt2_8  t2_7  s1    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt1_1  s1    t1_1  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt1_2  t1_1  t1_2  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt1_3  t1_2  t1_3  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt1_4  t1_3  s0    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt0_1  s0    t0_1  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xt0_2  t0_1  vcm   vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
 * ---- trim switches ------------------------------------------------
 * Each PMOS sits in its own n-well tied to its vcm-side terminal, so
