@@ -64,7 +64,7 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=
 
 * Miller 0.40 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=9
+xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=29
 
 * ================================================================
 * Estimated wire loads
