@@ -30,8 +30,8 @@ xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=
 
 * dominant pole on the gate line, NMOS and PMOS gate capacitors in
 * parallel so that one of them stays inverted over the whole swing of g
-xcgn   vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
+xcgn   vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=11 ps=11
+xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Y port pair
