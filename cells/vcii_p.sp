@@ -24,9 +24,9 @@ xmt4   z    ib   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=6  as=6  pd=
 * needs no deep n-well.
 xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
-xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
-xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 ad=2 as=2 pd=6 ps=6
+xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
+xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
+xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=5  l=6 ad=2 as=2 pd=6 ps=6
 
 * ================================================================
 * Y to X mirror
