@@ -14,19 +14,20 @@ OUT = ROOT / "build" / "layout" / "estimate"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 # ---- folding, as layout/cmult.tcl draws ---------------------------
-FINGER_MAX = 10.0     # um of MOS width in one finger
-RES_FINGER_MAX = 26.0  # um of poly resistor length in one finger
-MIM_SIDE_MAX = 30.0   # the generator's largest plate
+FINGER_MAX = 10.0      # um of MOS width in one finger
+RES_FINGER_MAX = 25.0  # um of poly in one resistor finger
+MIM_SIDE_MAX = 31.5    # largest plate side drawn
+ARRAY_DUMMIES = 2      # one at each end of the R2/R3 array
 
 # ---- spacings and well overheads, um -------------------------------
-GAP = 0.5             # between devices of one kind
-GAP_WELL = 2.0        # between n-wells on different nets
-MIM_GAP = 1.2         # between MIM plates
-DNW_INSIDE = 1.53     # device ring to deep n-well edge (1.03 ring, 0.5 clear)
-DNW_SPACE = 6.3       # deep n-well to deep n-well
-ARRAY_DUMMIES = 2     # one at each end of the R2/R3 array
+GAP = 0.5              # between devices of one kind
+GAP_WELL = 2.0         # round an n-well on its own net
+MIM_GAP = 1.2          # between MIM plates
+DNW_INSIDE = 1.53      # device ring to deep n-well edge
+DNW_SPACE = 6.3        # deep n-well to deep n-well
 
-BLOCKS = ["xin", "xout", "R2/R3 array and trim", "C1", "CN, C2, damping", "Rs"]
+BLOCKS = ["xin", "xout", "R2/R3 array and trim", "Rs", "C1", "CN and damping"]
+ARRAY_UNIT = re.compile(r"x(r2_|r3_|t\d_)")
 
 
 def subcircuits(path):
@@ -51,6 +52,8 @@ def values(words):
 def devices(cells, name, prefix=""):
     """(instance path, model, nets, sizes) of every kit device under a subcircuit."""
     for words in cells[name]["elements"]:
+        if not words[0].lower().startswith("x"):
+            continue
         nodes = [word for word in words[1:] if "=" not in word]
         model = nodes[-1]
         if model.startswith("sky130_fd_pr__"):
@@ -59,10 +62,11 @@ def devices(cells, name, prefix=""):
             inner = dict(zip(cells[model]["ports"], nodes[:-1]))
             for path, kind, nets, size in devices(cells, model, prefix + words[0] + "."):
                 yield path, kind, [inner.get(net, net) for net in nets], size
+        else:
+            raise SystemExit(f"no subcircuit or kit device for {words[0]} ({model})")
 
 
 def block(path):
-    head = path.split(".")[0]
     if path.startswith("xin."):
         return "xin"
     if path.startswith("xout."):
@@ -72,32 +76,39 @@ def block(path):
         return "C1"
     if re.match(r"xrs", leaf):
         return "Rs"
-    if re.match(r"x(r2|r3|t\d|sw)", leaf):
+    if ARRAY_UNIT.match(leaf) or re.match(r"xsw", leaf):
         return "R2/R3 array and trim"
-    if re.match(r"x(c2|cn|rd|cd)", leaf):
-        return "CN, C2, damping"
-    raise SystemExit(f"no block for {path} ({head})")
+    if re.match(r"x(cn|rcn|rd|cd)", leaf):
+        return "CN and damping"
+    raise SystemExit(f"no block for {path}")
+
+
+def resistor_fingers(length):
+    """Even finger count, so both ends of a folded resistor face the same channel."""
+    fingers = math.ceil(length / RES_FINGER_MAX - 1e-9)
+    return fingers + fingers % 2 if fingers > 1 else 1
 
 
 def generator(model, size):
     """(generator, parameters, copies) in the way that layout/cmult.tcl draws the device."""
     if "fet" in model:
         fingers = math.ceil(size["w"] / FINGER_MAX - 1e-9)
-        return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "botc": 0, "viagl": 100}, 1
+        return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "topc": 1, "botc": 0}, 1
     if "res_high_po" in model:
         width = size.get("w", 0.69 if model.endswith("0p69") else 0.35)
-        fingers = math.ceil(size["l"] / RES_FINGER_MAX - 1e-9)
-        kit = {0.35: "sky130_fd_pr__res_high_po_0p35", 0.69: "sky130_fd_pr__res_high_po_0p69"}.get(width, "sky130_fd_pr__res_high_po_0p69")
-        return kit, {"w": width, "wmax": max(width, 0.69), "l": round(size["l"] / fingers, 3), "nx": fingers, "viagl": 100}, 1
+        if width != 0.35:
+            raise SystemExit(f"no generator for {model} w={width}")
+        fingers = resistor_fingers(size["l"])
+        return "sky130_fd_pr__res_high_po_0p35", {"l": round(size["l"] / fingers, 3), "nx": fingers}, 1
     if "mim" in model:
         plates = math.ceil(size["w"] * size["l"] / MIM_SIDE_MAX ** 2 - 1e-9)
         side = round(math.sqrt(size["w"] * size["l"] / plates), 2)
-        return model, {"w": side, "l": side}, plates
+        return model, {"w": side, "l": side, "wmax": MIM_SIDE_MAX, "lmax": MIM_SIDE_MAX, "bconnect": 0}, plates
     raise SystemExit(f"no generator for {model}")
 
 
 def measure(calls):
-    """{call key: (width, height) um} from Magic's generators."""
+    """{call index: (width, height) um} from Magic's generators."""
     OUT.mkdir(parents=True, exist_ok=True)
     lines = ["load estimate", "snap internal"]
     for index, (model, params) in enumerate(calls):
@@ -123,12 +134,14 @@ def main():
     found = list(devices(cells, "cmult"))
 
     # ---- one generator call per distinct device ------------------
-    # The multiplier's own 0p69 units are drawn as one array in one ring.
-    units = [path for path, model, nets, size in found if model.endswith("0p69") and not path.startswith(("xin.", "xout."))]
-    array = ("sky130_fd_pr__res_high_po_0p69", {"l": 20.12, "nx": len(units) + ARRAY_DUMMIES, "viagl": 100})
+    # The R2 and R3 units are drawn as one array in one guard ring.
+    units = [(path, size) for path, model, nets, size in found if ARRAY_UNIT.match(path)]
+    if not units or len({size["l"] for _, size in units}) != 1:
+        sys.exit("the R2 and R3 units must exist and share one length")
+    array = ("sky130_fd_pr__res_high_po_0p35", {"l": units[0][1]["l"], "nx": len(units) + ARRAY_DUMMIES})
     calls, plan = [(array[0], tuple(sorted(array[1].items())))], []
     for path, model, nets, size in found:
-        if path in units:
+        if ARRAY_UNIT.match(path):
             plan.append((path, "array unit", nets, 0, 1))
             continue
         kit, params, copies = generator(model, size)
@@ -146,11 +159,11 @@ def main():
     for path, model, nets, index, copies in plan:
         width, height = sizes[index]
         name = block(path)
-        if model != "array unit":
-            largest.append((copies * width * height, path, model))
         if model == "array unit":
             area[name]["devices"] += (width + GAP) * (height + GAP) / array[1]["nx"]
-        elif "mim" in model:
+            continue
+        largest.append((copies * width * height, path, model))
+        if "mim" in model:
             area[name]["mim"] += copies * (width + MIM_GAP) * (height + MIM_GAP)
             side = dict(calls[index][1])["w"]
             mim_pf[name] += copies * (2.0 * side * side + 0.19 * 4 * side) / 1000
