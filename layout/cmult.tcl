@@ -180,17 +180,17 @@ dict for {name device} $devices {
 # ================================================================
 # Placement plan
 # ================================================================
-# Rows bottom up. Every pin of a row rises into the channel above it.
+# Rows bottom up, in pairs about a channel: even rows face up, odd rows
+# face down.
 set rows {
     {xin_xrpy xin_xrny xin_xrpx}
     {xin_xrnx xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno xin_xrz xout_xrz xrcn xrs xrd1}
     {xsw3 xsw2 xsw1 xsw0 array xin_xmb xin_xmt1 xin_xmt3}
-    {xin_xm1 xin_xm2 xin_xm6 xin_xm7 xin_xmt4 xin_xcg}
-    {xin_xcpy xin_xcpx xin_xmny xin_xmnx xin_xmpy xin_xmpx xin_xm3 xin_xm4}
-    {xin_xm8 xin_xm9 xin_xm10 xout_xcny xout_xcni xout_xm3 xout_xm4}
-    {xout_xm1 xout_xm2 xout_xcgn xout_xmny xout_xmni xout_xmnd xout_xmno xout_xm6 xout_xm7}
-    {xout_xcpy xout_xcpi xout_xmb xout_xmt1 xout_xmt3 xout_xmt4}
-    {xout_xcgp xout_xmpy xout_xmpi xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
+    {xin_xm1 xin_xm2 xin_xm6 xin_xm7 xin_xmt4 xin_xcg xin_xmny}
+    {xin_xcpy xin_xcpx xin_xmnx xin_xmpy xin_xmpx xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
+    {xout_xm1 xout_xm2 xout_xcgn xout_xmny xout_xmni xout_xmnd xout_xmno xout_xm6 xout_xm7 xout_xmb}
+    {xout_xcpy xout_xcpi xout_xmt1 xout_xmt3 xout_xmt4 xout_xcgp xout_xm8 xout_xm9 xout_xm10}
+    {xout_xcny xout_xcni xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo}
 }
 
 # MIM plates stand in two columns over the rows, each with its tabs
@@ -259,7 +259,7 @@ proc touching {rect rects} {
 # Generation
 # ================================================================
 # Each instance is made below the drawing and moved into place later.
-# made: cell, translation tx ty, flip, and bounding box in the cell.
+# made: cell, translation tx ty, flips fx fy, and bounding box in the cell.
 set made {}
 set kinds {}
 proc generate {inst kit params} {
@@ -279,7 +279,7 @@ proc generate {inst kit params} {
     lassign [box values] x1 y1 x2 y2
     set tx [expr {-$fx}]
     set ty [expr {$y - $fy}]
-    dict set made $inst [dict create cell $cell tx $tx ty $ty flip 0 \
+    dict set made $inst [dict create cell $cell tx $tx ty $ty fx 0 fy 0 \
         x1 [expr {$x1 - $tx}] y1 [expr {$y1 - $ty}] x2 [expr {$x2 - $tx}] y2 [expr {$y2 - $ty}]]
 }
 
@@ -297,8 +297,8 @@ proc height_of {inst} {
 proc place {inst x y} {
     global made
     set m [dict get $made $inst]
-    set tx [expr {$x - [dict get $m x1]}]
-    set ty [expr {$y - [dict get $m y1]}]
+    set tx [expr {[dict get $m fx] ? $x + [dict get $m x2] : $x - [dict get $m x1]}]
+    set ty [expr {[dict get $m fy] ? $y + [dict get $m y2] : $y - [dict get $m y1]}]
     set dx [expr {$tx - [dict get $m tx]}]
     set dy [expr {$ty - [dict get $m ty]}]
     select cell $inst
@@ -308,20 +308,23 @@ proc place {inst x y} {
     dict set made $inst ty $ty
 }
 
-# Mirror a placed instance left to right within its own box.
-proc flip {inst} {
+# Mirror an instance within its own box, left to right (x) or upside
+# down (y).
+proc flip {inst axis} {
     global made
-    select cell $inst
-    sideways
     set m [dict get $made $inst]
-    dict set made $inst tx [expr {[dict get $m x1] + [dict get $m x2] + [dict get $m tx]}]
-    dict set made $inst flip 1
+    if {[dict get $m f$axis]} { return }
+    select cell $inst
+    if {$axis eq "x"} { sideways } else { upsidedown }
+    dict set made $inst t$axis [expr {[dict get $m ${axis}1] + [dict get $m ${axis}2] + [dict get $m t$axis]}]
+    dict set made $inst f$axis 1
 }
 
 proc to_parent {inst x y} {
     global made
     set m [dict get $made $inst]
-    set x [expr {[dict get $m flip] ? -$x : $x}]
+    set x [expr {[dict get $m fx] ? -$x : $x}]
+    set y [expr {[dict get $m fy] ? -$y : $y}]
     return [list [expr {$x + [dict get $m tx]}] [expr {$y + [dict get $m ty]}]]
 }
 
@@ -505,17 +508,24 @@ foreach row $rows {
     puts "row: [um $x] x [um $height] um, $row"
 }
 
-# Pins need the final x only; y is taken relative to the row's base.
-set row_pins {}
-set index 0
-foreach row $rows {
+# Rows go in pairs about one channel: the lower row faces up, the upper
+# row is turned upside down to face it. Pins need the final x only, so
+# the first pass places each row at a height of its own.
+proc place_row {index base draw} {
+    global rows made banks
     set pins {}
-    foreach inst $row {
-        place $inst [dict get $made $inst row_x] [expr {400000 + 40000 * $index}]
-        lappend pins {*}[pins_of $inst 0]
+    foreach inst [lindex $rows $index] {
+        place $inst [dict get $made $inst row_x] $base
+        if {$index % 2} { flip $inst y }
+        lappend pins {*}[pins_of $inst $draw]
+        if {$draw && [dict exists $banks $inst]} { short_dummies $inst }
     }
-    lappend row_pins $pins
-    incr index
+    return $pins
+}
+
+set row_pins {}
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lappend row_pins [place_row $index [expr {400000 + 40000 * $index}] 0]
 }
 
 # ================================================================
@@ -541,7 +551,7 @@ set index 0
 foreach pins $row_pins {
     foreach pin $pins {
         if {[dict get $count [lindex $pin 0]] > 1 || [lindex $pin 0] in $ports || [dict exists $mim_nets [lindex $pin 0]]} {
-            dict lappend channel_nets [lindex $pin 0] $index
+            dict lappend channel_nets [lindex $pin 0] [expr {$index / 2}]
         }
     }
     incr index
@@ -570,21 +580,52 @@ dict for {net sides} $mim_nets {
 # ================================================================
 # Tracks
 # ================================================================
-# Left edge first fit. A net with a trunk runs out to its side.
+# Nets of the lower row alone take the lower band, of the upper row
+# alone the upper band, and nets of both rows the middle band. There a
+# rising stub must end below a falling stub beside it, which orders
+# the middle tracks. A net with a trunk runs out to its side.
 set far 100000000
+proc stub_x {pin} {
+    global jog
+    return [expr {[lindex $pin 3] eq "jog" ? [lindex $pin 1] + $jog : [lindex $pin 1]}]
+}
+
+# first line at or above lowest where the span is free
+proc fit {linesVar lo hi lowest} {
+    upvar $linesVar lines
+    set line $lowest
+    while 1 {
+        set free 1
+        foreach span [expr {[dict exists $lines $line] ? [dict get $lines $line] : {}}] {
+            if {$lo < [lindex $span 1] + 100 && [lindex $span 0] < $hi + 100} { set free 0; break }
+        }
+        if {$free} {
+            dict lappend lines $line [list $lo $hi]
+            return $line
+        }
+        incr line
+    }
+}
+
 set channels {}
-set index 0
-foreach pins $row_pins {
+for {set index 0} {$index < [llength $rows]} {incr index 2} {
+    set rising [lindex $row_pins $index]
+    set falling [expr {$index + 1 < [llength $rows] ? [lindex $row_pins [expr {$index + 1}]] : {}}]
+    set here [expr {$index / 2}]
     set spans {}
-    foreach pin $pins {
-        lassign $pin net x
-        if {[lsearch -exact [expr {[dict exists $channel_nets $net] ? [dict get $channel_nets $net] : {}}] $index] < 0} { continue }
-        set x [expr {[lindex $pin 3] eq "jog" ? $x + $jog : $x}]
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
+    set sides {}
+    foreach pins [list $rising $falling] side {1 2} {
+        foreach pin $pins {
+            set net [lindex $pin 0]
+            if {![dict exists $channel_nets $net] || $here ni [dict get $channel_nets $net]} { continue }
+            set x [stub_x $pin]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] lo hi
+                dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+            dict set sides $net [expr {([dict exists $sides $net] ? [dict get $sides $net] : 0) | $side}]
         }
     }
     dict for {net span} $spans {
@@ -594,30 +635,78 @@ foreach pins $row_pins {
         }
         dict set spans $net [list [expr {$lo - 60}] [expr {$hi + 60}]]
     }
-    set lines {}
-    set slots {}
-    foreach net [lsort -command {apply {{a b} { upvar spans s; expr {[lindex [dict get $s $a] 0] - [lindex [dict get $s $b] 0]}}}} [dict keys $spans]] {
-        lassign [dict get $spans $net] lo hi
-        set line 0
-        while {$line < [llength $lines] && [lindex $lines $line] + 100 > $lo} { incr line }
-        if {$line == [llength $lines]} { lappend lines $hi } else { lset lines $line $hi }
-        dict set slots $net $line
+    set band {}
+    dict for {net side} $sides { dict lappend band [lindex {- lower upper middle} $side] $net }
+
+    # middle order: net a below net b
+    set below {}
+    foreach net [expr {[dict exists $band middle] ? [dict get $band middle] : {}}] { dict set below $net {} }
+    foreach a $rising {
+        foreach b $falling {
+            set na [lindex $a 0]
+            set nb [lindex $b 0]
+            if {$na ne $nb && [dict exists $below $na] && [dict exists $below $nb] && abs([stub_x $a] - [stub_x $b]) < 80} {
+                dict lappend below $nb $na
+            }
+        }
     }
-    lappend channels [dict create spans $spans slots $slots count [llength $lines]]
-    incr index
+    set slots {}
+    set offset 0
+    foreach name {lower middle upper} {
+        set lines {}
+        set nets [expr {[dict exists $band $name] ? [dict get $band $name] : {}}]
+        set nets [lsort -command {apply {{a b} { upvar spans s; expr {[lindex [dict get $s $a] 0] - [lindex [dict get $s $b] 0]}}}} $nets]
+        set placed {}
+        while {[llength $nets]} {
+            set ready [lmap net $nets {
+                set waiting 0
+                if {$name eq "middle"} {
+                    foreach other [dict get $below $net] { if {$other ni $placed} { set waiting 1 } }
+                }
+                expr {$waiting ? [continue] : $net}
+            }]
+            if {![llength $ready]} { error "channel [expr {$index / 2}]: stubs of $nets cross in a cycle" }
+            foreach net $ready {
+                set lowest 0
+                if {$name eq "middle"} {
+                    foreach other [dict get $below $net] { set lowest [expr {max($lowest, [dict get $slots $other] - $offset + 1)}] }
+                }
+                lassign [dict get $spans $net] lo hi
+                dict set slots $net [expr {$offset + [fit lines $lo $hi $lowest]}]
+                lappend placed $net
+            }
+            set nets [lmap net $nets { expr {$net in $ready ? [continue] : $net} }]
+        }
+        incr offset [dict size $lines]
+    }
+    lappend channels [dict create spans $spans slots $slots count $offset]
+    puts "channel: $offset tracks, [dict size $spans] nets"
 }
 
 # ================================================================
 # Heights
 # ================================================================
+# Rows back to back keep n-wells apart.
+proc has_pfet {row} {
+    foreach inst $row { if {[class_of $inst] ne "other"} { return 1 } }
+    return 0
+}
+
 set y 0
 set bases {}
 set index 0
 foreach channel $channels {
     lappend bases $y
-    set top [expr {$y + [lindex $row_heights $index]}]
+    set top [expr {$y + [lindex $row_heights [expr {2 * $index}]]}]
     dict set channel first [expr {$top + $clear + $track_w / 2}]
     set y [expr {$top + max($channel_min, 2 * $clear + ([dict get $channel count] - 1) * $pitch + $track_w)}]
+    if {2 * $index + 1 < [llength $rows]} {
+        lappend bases $y
+        set y [expr {$y + [lindex $row_heights [expr {2 * $index + 1}]]}]
+        set upper [lindex $rows [expr {2 * $index + 1}]]
+        set next [lindex $rows [expr {2 * $index + 2}]]
+        set y [expr {$y + ([has_pfet $upper] && [has_pfet $next] ? $gap_wells : [has_pfet $upper] || [has_pfet $next] ? $gap_nwell : $gap)}]
+    }
     lset channels $index $channel
     incr index
 }
@@ -630,16 +719,8 @@ proc track_y {channel net} {
 
 # ---- final places --------------------------------------------------------
 set row_pins {}
-set index 0
-foreach row $rows {
-    set pins {}
-    foreach inst $row {
-        place $inst [dict get $made $inst row_x] [lindex $bases $index]
-        lappend pins {*}[pins_of $inst 1]
-        if {[dict exists $banks $inst]} { short_dummies $inst }
-    }
-    lappend row_pins $pins
-    incr index
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lappend row_pins [place_row $index [lindex $bases $index] 1]
 }
 
 # ---- MIM columns ---------------------------------------------------------
@@ -651,7 +732,7 @@ foreach {side names} $mim_columns {
     foreach name $names {
         set x [expr {$side eq "left" ? 0 : $row_width - [width_of $name]}]
         place $name $x $y
-        if {$side eq "right"} { flip $name }
+        if {$side eq "right"} { flip $name x }
         set h [height_of $name]
         lassign [dict get $devices $name nets] upper lower
         lappend tabs [list $name $upper m4 [expr {$y + 3 * $h / 4}]] [list $name $lower m3 [expr {$y + $h / 4}]]
@@ -664,7 +745,6 @@ foreach {side names} $mim_columns {
 # ================================================================
 # Trunks of one side share a column where their spans leave room.
 set trunk_spans {}
-set index 0
 foreach channel $channels {
     dict for {net slot} [dict get $channel slots] {
         if {![dict exists $trunk_side $net]} { continue }
@@ -696,19 +776,17 @@ foreach side {left right} {
 # ================================================================
 # Stubs on metal2, tracks on metal1, trunks on metal2, plate tabs on
 # metal3 and metal4.
-proc via1_pad {x y along} {
+proc via1_pad {x y m1_along m2_along} {
     global via_w pad_long
-    set h [expr {$via_w / 2}]
-    set l [expr {$pad_long / 2}]
-    if {$along eq "x"} {
-        paint_box m1 [expr {$x - $l}] [expr {$y - $h}] [expr {$x + $l}] [expr {$y + $h}]
-    } else {
-        paint_box m1 [expr {$x - $h}] [expr {$y - $l}] [expr {$x + $h}] [expr {$y + $l}]
+    foreach layer {m1 m2} along [list $m1_along $m2_along] {
+        set w [expr {($along eq "x" ? $pad_long : $via_w) / 2}]
+        set h [expr {($along eq "x" ? $via_w : $pad_long) / 2}]
+        paint_box $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
     }
-    paint_box m2 [expr {$x - $h}] [expr {$y - $l}] [expr {$x + $h}] [expr {$y + $l}]
     cut via1 $x $y
 }
 
+set landings {}
 set index 0
 foreach channel $channels {
     # ---- tracks ----
@@ -723,34 +801,50 @@ foreach channel $channels {
         }
         set ty [track_y $channel $net]
         paint_box m1 $lo [expr {$ty - $track_w / 2}] $hi [expr {$ty + $track_w / 2}]
-        if {[dict exists $trunk_x $net]} { via1_pad [dict get $trunk_x $net] $ty y }
+        if {[dict exists $trunk_x $net]} { via1_pad [dict get $trunk_x $net] $ty x y }
         dict lappend track_at $net [list $lo $ty]
     }
     # ---- stubs ----
-    foreach pin [lindex $row_pins $index] {
+    foreach pin [concat [lindex $row_pins [expr {2 * $index}]] [lindex $row_pins [expr {2 * $index + 1}]]] {
         lassign $pin net x y how
         if {![dict exists $channel spans $net]} { continue }
         set ty [track_y $channel $net]
         set h [expr {$stub_w / 2}]
         switch $how {
-            stripe { via1_pad $x $y y }
-            gate   { via1_pad $x $y x }
-            head   { via1_pad $x $y y }
+            stripe { via1_pad $x $y y y }
+            gate   { via1_pad $x $y x y }
+            head   { via1_pad $x $y y y }
             ring {
                 paint_box m1 [expr {$x - 23}] [expr {$y - 23}] [expr {$x + 23}] [expr {$y + 23}]
                 cut mcon $x $y
-                via1_pad $x $y y
+                via1_pad $x $y y y
             }
             jog {
-                via1_pad $x $y y
+                via1_pad $x $y y y
                 paint_box m2 $x [expr {$y - $pad_long / 2}] [expr {$x + $jog + $h}] [expr {$y + $pad_long / 2}]
                 set x [expr {$x + $jog}]
             }
         }
         paint_box m2 [expr {$x - $h}] $y [expr {$x + $h}] $ty
-        via1_pad $x $ty x
+        dict lappend landings "$ty $net" $x
     }
     incr index
+}
+
+# ---- landings ----
+# Stubs of one net that land close together share a bridged pad, and
+# one cut where their cuts would crowd.
+dict for {key xs} $landings {
+    set ty [lindex $key 0]
+    set last ""
+    foreach x [lsort -integer -unique $xs] {
+        if {$last ne "" && $x - $last < 100} {
+            paint_box m2 $last [expr {$ty - $via_w / 2}] $x [expr {$ty + $via_w / 2}]
+            if {$x - $last < 70} { continue }
+        }
+        via1_pad $x $ty x x
+        set last $x
+    }
 }
 
 # ---- trunks ----
