@@ -19,8 +19,8 @@ snap internal
 set finger_max  10.0    ;# um of MOS width per finger
 set res_finger  25.0    ;# um of poly per resistor finger
 set gap         100     ;# device to device
-set gap_nwell   200     ;# n-well to another device
-set gap_wells   400     ;# n-wells on different nets
+set gap_nwell   300     ;# n-well to another device
+set gap_wells   480     ;# n-wells on different nets
 set gap_mim     240     ;# plate to plate
 set clear       60      ;# row edge to the nearest track
 set channel_min 400     ;# keeps n-wells of facing rows apart
@@ -33,6 +33,11 @@ set jog         83      ;# half the pitch of resistor fingers
 set trunk_pitch 90
 set trunk_gap   200     ;# rows to the first trunk
 set tab_w       100     ;# MIM tab on metal3 or metal4
+set tap_w       100     ;# tap diffusion across
+set well_w      70      ;# n-well tap diffusion to the tap's box
+set well_over   40      ;# n-well of a PMOS run beyond its devices' boxes
+set reach       2800    ;# latch-up reach less a margin
+set far         100000000
 
 # ================================================================
 # Schematic
@@ -213,8 +218,13 @@ proc paint_box {layer x1 y1 x2 y2} {
 # Cuts go in last, since paint laid over a contact replaces it.
 set cuts {}
 proc cut {layer x y} {
+    set h [expr {[dict get {mcon 34 via1 52 via2 56 via3 64} $layer] / 2}]
+    cut_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc cut_box {layer x1 y1 x2 y2} {
     global cuts
-    lappend cuts [list $layer $x $y]
+    lappend cuts [list $layer $x1 $y1 $x2 $y2]
 }
 
 proc centre {a b} { return [expr {($a + $b) / 2}] }
@@ -235,6 +245,10 @@ proc read_cell {cell} {
         }
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+)} $line -> a b]} {
             dict set found fixed [list $a $b]
+        }
+        if {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+)} $line -> a b]} {
+            set low [expr {[dict exists $found low] ? [dict get $found low] : [list $a $b]}]
+            dict set found low [list [expr {min($a, [lindex $low 0])}] [expr {min($b, [lindex $low 1])}]]
         }
     }
     close $file
@@ -274,7 +288,9 @@ proc generate {inst kit params} {
     set fresh [lmap cell [cellname list children cmult] { expr {$cell in $before ? [continue] : $cell} }]
     if {[llength $fresh]} { dict set kinds "$kit $params" [lindex $fresh 0] }
     set cell [dict get $kinds "$kit $params"]
-    lassign [dict get [read_cell $cell] fixed] fx fy
+    # A cell without a fixed box is placed by its lower left corner.
+    set r [read_cell $cell]
+    lassign [dict get $r [expr {[dict exists $r fixed] ? "fixed" : "low"}]] fx fy
     select cell $inst
     lassign [box values] x1 y1 x2 y2
     set tx [expr {-$fx}]
@@ -284,12 +300,16 @@ proc generate {inst kit params} {
 }
 
 proc width_of {inst} {
-    global made
+    global made taps tap_w well_w
+    if {[dict exists $taps $inst]} {
+        return [expr {[dict get $taps $inst well] eq "n" ? $tap_w + 2 * $well_w : $tap_w}]
+    }
     return [expr {[dict get $made $inst x2] - [dict get $made $inst x1]}]
 }
 
 proc height_of {inst} {
-    global made
+    global made taps
+    if {[dict exists $taps $inst]} { return 0 }
     return [expr {[dict get $made $inst y2] - [dict get $made $inst y1]}]
 }
 
@@ -335,7 +355,7 @@ dict for {name device} $devices {
     set w [dict get $device w]
     set nf [expr {int(ceil($w / $finger_max - 1e-9))}]
     generate $name sky130_fd_pr__${kind}_g5v0d10v5 \
-        [list w [expr {$w / double($nf)}] l [dict get $device l] nf $nf topc 1 botc 0]
+        [list w [expr {$w / double($nf)}] l [dict get $device l] nf $nf topc 1 botc 0 guard 0]
 }
 
 # ---- resistors --------------------------------------------------------
@@ -353,6 +373,7 @@ dict for {name device} $devices {
 }
 
 set in_rows [concat {*}$rows]
+
 foreach inst [dict keys $made] {
     set kind [expr {[dict exists $devices $inst] ? [dict get $devices $inst kind] : "res"}]
     if {$kind ne "mim" && [llength [lsearch -all -exact $in_rows $inst]] != 1} { error "$inst must stand in exactly one row" }
@@ -400,7 +421,6 @@ proc pins_of {inst draw} {
         lassign [to_parent $inst [expr {[lindex $gates end 2] + 12}] [expr {$y2 + 6}]] bx by
         if {$draw} { paint_box m1 $ax $ay $bx $by }
         lappend pins [list $g {*}[to_parent $inst [centre $x1 $x2] [centre $y1 $y2]] gate]
-        lappend pins [list $b {*}[to_parent $inst {*}[ring_corner $r]] ring]
     } elseif {[dict exists $banks $inst]} {
         set fingers [dict get $banks $inst fingers]
         set heads {}
@@ -470,10 +490,19 @@ proc short_dummies {inst} {
 # ================================================================
 # Rows
 # ================================================================
+# Transistors carry no rings of their own. Each run of NMOS starts with
+# a substrate tap on vssa, and each run of PMOS of one body net starts
+# with an n-well tap, in a well that joins the devices' wells.
+set taps {}
 proc class_of {inst} {
-    global devices
-    if {[dict exists $devices $inst] && [dict get $devices $inst kind] eq "pfet"} {
-        return "pfet:[lindex [dict get $devices $inst nets] 3]"
+    global devices taps
+    if {[dict exists $taps $inst]} {
+        return [expr {[dict get $taps $inst well] eq "n" ? "pfet:[dict get $taps $inst net]" : "nfet"}]
+    }
+    if {![dict exists $devices $inst]} { return other }
+    switch [dict get $devices $inst kind] {
+        pfet { return "pfet:[lindex [dict get $devices $inst nets] 3]" }
+        nfet { return nfet }
     }
     return other
 }
@@ -483,39 +512,118 @@ proc spacing {left right} {
     if {$left eq ""} { return 0 }
     set a [class_of $left]
     set b [class_of $right]
-    if {$a eq "other" && $b eq "other"} { return $gap }
-    if {$a eq $b} { return 0 }
-    if {$a ne "other" && $b ne "other"} { return $gap_wells }
-    return $gap_nwell
+    set pa [string match pfet:* $a]
+    set pb [string match pfet:* $b]
+    if {$pa && $pb} { return [expr {$a eq $b ? 0 : $gap_wells}] }
+    if {$pa || $pb} { return $gap_nwell }
+    return $gap
 }
 
-# x of every instance; rows start at x = 0
+# x of every instance; rows start at x = 0. A tap opens every run of
+# transistors, and more follow so that no diffusion lies farther than
+# the latch-up reach from one.
+proc new_tap {class} {
+    global taps
+    set tap tap[dict size $taps]
+    if {$class eq "nfet"} {
+        dict set taps $tap [dict create net vssa well p]
+    } else {
+        dict set taps $tap [dict create net [string range $class 5 end] well n]
+    }
+    return $tap
+}
+
 set row_width 0
 set row_heights {}
+set index 0
 foreach row $rows {
+    set items {}
     set x 0
-    set last ""
     set height 0
+    set reached -$far
     foreach inst $row {
+        set class [class_of $inst]
+        set last [lindex $items end]
+        set ahead [expr {$x + [spacing $last $inst] + [width_of $inst]}]
+        if {$class ne "other" && ($last eq "" || [class_of $last] ne $class || $ahead - $reached > $reach)} {
+            set tap [new_tap $class]
+            set x [expr {$x + [spacing $last $tap]}]
+            dict set row_x $tap $x
+            set reached [expr {$x + [width_of $tap] / 2}]
+            set x [expr {$x + [width_of $tap]}]
+            lappend items $tap
+            set last $tap
+        }
         set x [expr {$x + [spacing $last $inst]}]
-        dict set made $inst row_x $x
+        dict set row_x $inst $x
         set x [expr {$x + [width_of $inst]}]
         set height [expr {max($height, [height_of $inst])}]
-        set last $inst
+        lappend items $inst
+        if {$class ne "other" && $x - $reached > $reach} {
+            set tap [new_tap $class]
+            set x [expr {$x + [spacing $inst $tap]}]
+            dict set row_x $tap $x
+            set reached [expr {$x + [width_of $tap] / 2}]
+            set x [expr {$x + [width_of $tap]}]
+            lappend items $tap
+        }
     }
+    lset rows $index $items
     set row_width [expr {max($row_width, $x)}]
     lappend row_heights $height
-    puts "row: [um $x] x [um $height] um, $row"
+    puts "row: [um $x] x [um $height] um, $items"
+    incr index
+}
+
+# A tap column as tall as its row, its pin at the channel end.
+proc draw_tap {tap x base height up draw} {
+    global taps tap_w well_w
+    set yb [expr {$base + 60}]
+    set yt [expr {$base + $height - 60}]
+    if {[dict get $taps $tap well] eq "n"} {
+        set x [expr {$x + $well_w}]
+        set type mvnsubdiff
+    } else {
+        set type mvpsubdiff
+    }
+    set mid [expr {$x + $tap_w / 2}]
+    if {$draw} {
+        paint_box $type $x $yb [expr {$x + $tap_w}] $yt
+        paint_box locali [expr {$mid - 17}] [expr {$yb + 8}] [expr {$mid + 17}] [expr {$yt - 8}]
+        cut_box ${type}cont [expr {$mid - 17}] [expr {$yb + 24}] [expr {$mid + 17}] [expr {$yt - 24}]
+    }
+    return [list [dict get $taps $tap net] $mid [expr {$up ? $yt - 40 : $yb + 40}] ring]
 }
 
 # Rows go in pairs about one channel: the lower row faces up, the upper
 # row is turned upside down to face it. Pins need the final x only, so
 # the first pass places each row at a height of its own.
 proc place_row {index base draw} {
-    global rows made banks
+    global rows row_heights made banks taps row_x well_over
     set pins {}
+    # one n-well over each run of PMOS on one body net, the generators'
+    # own wells being too tight for thick-oxide devices
+    set run ""
+    foreach inst [concat [lindex $rows $index] {{}}] {
+        set class [expr {$inst eq "" ? "" : [class_of $inst]}]
+        if {$run ne "" && $class ne [lindex $run 0]} {
+            lassign $run class_run x1 x2
+            set top [expr {$base + [lindex $row_heights $index]}]
+            if {$draw} { paint_box nwell [expr {$x1 - $well_over}] [expr {$base - $well_over}] [expr {$x2 + $well_over}] [expr {$top + $well_over}] }
+            set run ""
+        }
+        if {[string match pfet:* $class]} {
+            set x1 [dict get $row_x $inst]
+            set x2 [expr {$x1 + [width_of $inst]}]
+            set run [expr {$run eq "" ? [list $class $x1 $x2] : [lreplace $run 2 2 $x2]}]
+        }
+    }
     foreach inst [lindex $rows $index] {
-        place $inst [dict get $made $inst row_x] $base
+        if {[dict exists $taps $inst]} {
+            lappend pins [draw_tap $inst [dict get $row_x $inst] $base [lindex $row_heights $index] [expr {$index % 2 == 0}] $draw]
+            continue
+        }
+        place $inst [dict get $row_x $inst] $base
         if {$index % 2} { flip $inst y }
         lappend pins {*}[pins_of $inst $draw]
         if {$draw && [dict exists $banks $inst]} { short_dummies $inst }
@@ -584,7 +692,6 @@ dict for {net sides} $mim_nets {
 # alone the upper band, and nets of both rows the middle band. There a
 # rising stub must end below a falling stub beside it, which orders
 # the middle tracks. A net with a trunk runs out to its side.
-set far 100000000
 proc stub_x {pin} {
     global jog
     return [expr {[lindex $pin 3] eq "jog" ? [lindex $pin 1] + $jog : [lindex $pin 1]}]
@@ -879,10 +986,7 @@ foreach tab $tabs {
 
 # ---- cuts ----
 foreach entry $cuts {
-    lassign $entry layer x y
-    set size [dict get {mcon 34 via1 52 via2 56 via3 64} $layer]
-    set h [expr {$size / 2}]
-    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    paint_box {*}$entry
 }
 
 # ================================================================
