@@ -795,7 +795,7 @@ for {set index 0} {$index < [llength $rows]} {incr index 2} {
 # ================================================================
 # Rows back to back keep n-wells apart.
 proc has_pfet {row} {
-    foreach inst $row { if {[class_of $inst] ne "other"} { return 1 } }
+    foreach inst $row { if {[string match pfet:* [class_of $inst]]} { return 1 } }
     return 0
 }
 
@@ -968,7 +968,7 @@ foreach tab $tabs {
     set left [expr {[dict get $plates $name] eq "left"}]
     set r [read_cell [dict get $made $name cell]]
     set edge [lindex [to_parent $name [tcl::mathfunc::min {*}[lmap v [layer $r metal3] { lindex $v 0 }]] 0] 0]
-    set reach [lindex [to_parent $name [expr {[tcl::mathfunc::min {*}[lmap v [layer $r mimcapcontact] { lindex $v 0 }]] + 100}] 0] 0]
+    set inside [lindex [to_parent $name [expr {[tcl::mathfunc::min {*}[lmap v [layer $r mimcapcontact] { lindex $v 0 }]] + 100}] 0] 0]
     set out [expr {$left ? -50 : 50}]
     set h [expr {$tab_w / 2}]
     if {$layer eq "m3"} {
@@ -976,7 +976,7 @@ foreach tab $tabs {
         paint_box m2 [expr {$tx - 28}] [expr {$y - 37}] [expr {$tx + 28}] [expr {$y + 37}]
         cut via2 $tx $y
     } else {
-        paint_box m4 [expr {$tx + $out}] [expr {$y - $h}] $reach [expr {$y + $h}]
+        paint_box m4 [expr {$tx + $out}] [expr {$y - $h}] $inside [expr {$y + $h}]
         paint_box m3 [expr {$tx - 50}] [expr {$y - 150}] [expr {$tx + 50}] [expr {$y + 50}]
         paint_box m2 [expr {$tx - 28}] [expr {$y - 137}] [expr {$tx + 28}] [expr {$y - 63}]
         cut via3 $tx $y
