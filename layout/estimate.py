@@ -21,7 +21,10 @@ ARRAY_DUMMIES = 2      # one at each end of the R2/R3 array
 
 # ---- spacings and well overheads, um -------------------------------
 GAP = 0.5              # between devices of one kind
-GAP_WELL = 2.0         # round an n-well on its own net
+GAP_WELL = 2.4         # round an n-well on its own net
+WELL_OVER = 0.4        # n-well of a PMOS run beyond its devices
+TAP = 1.0              # a tap column with its spacing
+TAP_REACH = 14.0       # row length served by one tap
 MIM_GAP = 1.2          # between MIM plates
 DNW_INSIDE = 1.53      # device ring to deep n-well edge
 DNW_SPACE = 6.3        # deep n-well to deep n-well
@@ -93,7 +96,7 @@ def generator(model, size):
     """(generator, parameters, copies) in the way that layout/cmult.tcl draws the device."""
     if "fet" in model:
         fingers = math.ceil(size["w"] / FINGER_MAX - 1e-9)
-        return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "topc": 1, "botc": 0}, 1
+        return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "topc": 1, "botc": 0, "guard": 0}, 1
     if "res_high_po" in model:
         width = size.get("w", 0.69 if model.endswith("0p69") else 0.35)
         if width != 0.35:
@@ -169,8 +172,14 @@ def main():
             mim_pf[name] += copies * (2.0 * side * side + 0.19 * 4 * side) / 1000
         elif "nfet" in model and nets[3] != "vssa":
             wells[name][nets[3]].append((width, height))
-        elif "pfet" in model and nets[3] != "vdda":
-            area[name]["devices"] += (width + GAP_WELL) * (height + GAP_WELL)
+        elif "fet" in model:
+            # taps within latch-up reach; a PMOS on a body net of its own
+            # has a well and a tap to itself
+            over = WELL_OVER if "pfet" in model else 0.0
+            if "pfet" in model and nets[3] != "vdda":
+                area[name]["devices"] += (width + TAP + over + GAP_WELL) * (height + over + GAP)
+            else:
+                area[name]["devices"] += ((width + GAP) * (1 + TAP / TAP_REACH) + over) * (height + over + GAP)
         else:
             area[name]["devices"] += (width + GAP) * (height + GAP)
     for name, groups in wells.items():
