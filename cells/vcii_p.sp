@@ -26,7 +26,9 @@ xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=
 xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
 xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
-xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=5  l=6 ad=2 as=2 pd=6 ps=6
+* gate-line capacitor, 100 um2: holds the Y loop's crossover where it
+* was before both halves of the pair were bypassed
+xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Y to X mirror
@@ -47,9 +49,13 @@ xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=800
 xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 
 * 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
-* and carries the large peaks of out-of-band tones
+* and carries the large peaks of out-of-band tones. Both halves need it:
+* with the NMOS sources unbypassed, a 0.5 V tone at 1 MHz drove the gate
+* line to 2.8 V at ss_hot and left 6 mV of DC at out.
 xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
