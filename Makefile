@@ -25,12 +25,9 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
 
 # The generators write every device beside the top cell, so the folder
-# is emptied first. The conveyors' estimated wire loads are ideal
-# capacitors, which LVS refuses, so the drawn cell is compared with
-# copies of the conveyors that drop them.
+# is emptied first.
 layout:
 	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
-	for cell in vcii_p vcii_m; do sed '/^cw_/d' cells/$$cell.sp > $(LAYOUT_DIR)/$$cell.sp; done
 	python3 layout/estimate.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmult.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	@grep '^cmult:' $(LAYOUT_DIR)/magic.log

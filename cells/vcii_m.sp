@@ -36,7 +36,8 @@ xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=1
 * ================================================================
 * Y port pair
 * ================================================================
-* Class AB on the shared gate line, no bypass. 100 kOhm holds the rest
+* Class AB on the shared gate line, each source bypassed by a 0.5 pF
+* gate capacitor. 100 kOhm holds the rest
 * current near 5 uA at tt and 3 uA at ss_cold, and the gate line moves
 * by only half a volt for the 7 uA peaks of a 0.5 V tone at 250 kHz.
 xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
@@ -67,19 +68,12 @@ xrpd   vdda spd  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrpo   vdda spo  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrnd   snd  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrno   sno  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
+* 0.13 pF MIM plates keep the diode nodes near 1/gm at the
+* multiplier's crossover
 xcpd   vdda spd  sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xcpo   vdda spo  sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xcnd   snd  vssa sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xcno   sno  vssa sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-
-* 0.5 pF gate capacitors across the mirrors' degeneration, so that the
-* diode nodes stay near 1/gm at the multiplier's crossover. The NMOS
-* capacitors sit on the PMOS sources near vdda, the PMOS capacitors on
-* the NMOS sources near vssa, so each is inverted by about 2.5 V.
-*xcpd   vssa spd  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-*xcpo   vssa spo  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-*xcnd   vdda snd  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
-*xcno   vdda sno  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=8 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
@@ -95,30 +89,6 @@ xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=
 * Miller 0.2 pF, nulling resistor 25 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=24
-
-* ================================================================
-* Estimated wire loads
-* ================================================================
-* by the run each net needs across the cell, the gate line and Y longest
-cw_g    g    vssa 50f
-cw_dy   dy   vssa 10f
-cw_ts   ts   vssa 10f
-cw_y    y    vssa 30f
-cw_spy  spy  vssa 20f
-cw_sny  sny  vssa 20f
-cw_spi  spi  vssa 20f
-cw_sni  sni  vssa 20f
-cw_pi   pi   vssa 20f
-cw_ni   ni   vssa 20f
-cw_spd  spd  vssa 20f
-cw_spo  spo  vssa 20f
-cw_snd  snd  vssa 20f
-cw_sno  sno  vssa 20f
-cw_x    x    vssa 30f
-cw_b    b    vssa 10f
-cw_dz   dz   vssa 10f
-cw_tz   tz   vssa 10f
-cw_z    z    vssa 10f
 
 .ends vcii_m_core
 

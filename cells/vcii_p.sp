@@ -35,20 +35,21 @@ xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=1
 * ================================================================
 * The push-pull pairs share one gate line, and no bias sets their rest
 * current. It settles where the degenerated PMOS and NMOS currents are
-* equal (0.46 uA at tt, 0.24 uA at ss_cold, 0.71 uA at ff_hot), so the
+* equal (0.43 to 1.06 uA over the corners), so the
 * path is class AB. W/L of 10 keeps them near weak inversion for gm.
 xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
-* 1.2 MOhm, 0.55 V at rest: the ratio is set by these resistors in band
+* about 0.7 MOhm, 0.4 to 0.8 V at rest: the ratio is set by these
+* resistors in band
 xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=800
 xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=800
 xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
 
-* 1 pF bypass from about 130 kHz, so each device keeps its own gm at MHz
+* 0.5 pF gate-capacitor bypass, so each device keeps its own gm at MHz
 * and carries the large peaks of out-of-band tones. Both halves need it:
 * with the NMOS sources unbypassed, a 0.5 V tone at 1 MHz drove the gate
 * line to 2.8 V at ss_hot and left 6 mV of DC at out.
@@ -60,7 +61,7 @@ xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=1
 * ================================================================
 * Z buffer
 * ================================================================
-* two-stage Miller, NMOS pair in an isolated p-well for X down to 1.2 V
+* two-stage Miller, NMOS pair with bulks on vssa
 xm6    b    x    tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xm7    dz   zs   tz   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xm8    dz   dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=9  ps=9
@@ -68,27 +69,9 @@ xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=2 ad=2  as=2  pd=
 * six times the load density, so 15 uA at no systematic offset
 xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49
 
-* Miller 0.40 pF, nulling resistor 10 kOhm (above 1/gm of xm10)
+* Miller 0.40 pF, nulling resistor 30 kOhm (above 1/gm of xm10)
 xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=29
-
-* ================================================================
-* Estimated wire loads
-* ================================================================
-* by the run each net needs across the cell, the gate line and Y longest
-cw_g    g    vssa 50f
-cw_dy   dy   vssa 10f
-cw_ts   ts   vssa 10f
-cw_y    y    vssa 30f
-cw_spy  spy  vssa 20f
-cw_sny  sny  vssa 20f
-cw_spx  spx  vssa 20f
-cw_snx  snx  vssa 20f
-cw_x    x    vssa 30f
-cw_b    b    vssa 15f
-cw_dz   dz   vssa 10f
-cw_tz   tz   vssa 10f
-cw_z    z    vssa 20f
 
 .ends vcii_p_core
 

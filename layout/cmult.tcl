@@ -194,8 +194,8 @@ set rows {
     {xin_xm1 xin_xm2 xin_xm6 xin_xm7 xin_xmt4 xin_xcg xin_xmny}
     {xin_xcpy xin_xcpx xin_xmnx xin_xmpy xin_xmpx xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
     {xout_xm1 xout_xm2 xout_xcgn xout_xmny xout_xmni xout_xmnd xout_xmno xout_xm6 xout_xm7 xout_xmb}
-    {xout_xcpy xout_xcpi xout_xmt1 xout_xmt3 xout_xmt4 xout_xcgp xout_xm8 xout_xm9 xout_xm10}
-    {xout_xcny xout_xcni xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo}
+    {xout_xcpy xout_xcpi xout_xmt1 xout_xmt3 xout_xmt4 xout_xcgp xout_xm8 xout_xm9 xout_xm10 xin_xcny}
+    {xout_xcny xout_xcni xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xin_xcnx}
 }
 
 # MIM plates stand in two columns over the rows, each with its tabs

@@ -10,4 +10,4 @@ cells/vcii_p.sp and cells/vcii_m.sp carry estimated wire loads (cw_* capacitors)
 
 ## 3. Fix
 
-`make layout` writes copies of both conveyors without their cw_* lines to build/layout/, and signoff/cmult.toml compares the drawn cell with those copies. The conveyors' own files keep their wire loads for the schematic benches.
+The conveyors are drawn only inside the multiplier, so their estimated wire loads were taken out of cells/vcii_p.sp and cells/vcii_m.sp, and the extracted multiplier brings the real ones. signoff/cmult.toml compares the drawn cell with the cells as they stand. A schematic run (`signoff sim --schematic`) now has no wire load inside the conveyors, so the extracted multiplier is the reference for every channel figure.
