@@ -955,9 +955,11 @@ dict for {key xs} $landings {
 }
 
 # ---- trunks ----
+# Trunks are as wide as the widest via pad on them, so that two pads
+# of one net close together leave no notch.
 dict for {net x} $trunk_x {
     set ys [dict get $trunk_spans $net]
-    set h [expr {$stub_w / 2}]
+    set h 28
     paint_box m2 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
 }
 

@@ -9,6 +9,7 @@ The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 1
 | 1 | d176a05 | every row rises into a channel of its own, each transistor in its generator's guard ring, 9 rows and 9 channels | 99.23 x 193.64 | 19,215 |
 | 2 | 6d77745 | rows in pairs facing one channel, the upper row turned upside down, 8 rows and 4 channels | 100.20 x 181.20 | 18,156 |
 | 3 | e5d3f79 | transistors without rings, shared substrate and n-well taps, one n-well over each run of PMOS | 98.29 x 174.07 | 17,109 |
+| 4 | bdf723b | as attempt 3, with xin's two NMOS bypass capacitors added to the two PMOS rows of xout, which become the widest | 108.07 x 172.72 | 18,666 |
 
 ## 2. Cause
 
