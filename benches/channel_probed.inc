@@ -40,12 +40,18 @@ xsamp out cs samp vdds 0 sampler
 * the multiplier's, so each is judged with it open: broken in place,
 * an inner loop leaves an open amplifier inside the outer loop, whose
 * poles then lie in the right half-plane and no margin can be read.
+* While the multiplier loops are held open, nx carries a capacitor of
+* the order of n's own load, because a floating nx swings so far that
+* its coupling inside the drawn cell closes paths that the channel
+* never has in use.
 vp_m1   n1     mx1   dc 0 ac 0
 lo_m1   mx1    nx1   {1e-12 + (1 - outer)*1e9}
 ip_m1   0      nx1   dc 0 ac 0
+co_m1   nx1    vcm   {1e-18 + (1 - outer)*8p}
 vp_m2   n2     mx2   dc 0 ac 0
 lo_m2   mx2    nx2   {1e-12 + (1 - outer)*1e9}
 ip_m2   0      nx2   dc 0 ac 0
+co_m2   nx2    vcm   {1e-18 + (1 - outer)*8p}
 
 * ---- probes: conveyor Y and Z loops ------------------------------
 vp_yi1  ysin1  yin1  dc 0 ac 0

@@ -24,12 +24,13 @@ xrf1_1 in    rf1_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf1_2 rf1_1 rf1_2 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf1_3 rf1_2 rf1_3 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xrf1_4 rf1_3 n1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
-* 8 pF at the middle of RF holds n1 down where the multiplier's k(s)
+* 10 pF at the middle of RF holds n1 down where the multiplier's k(s)
 * has fallen, which it alone cannot do at 5 MHz
 xcf1a rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1b rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1c rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1d rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf1e rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcm1 n1 nx1 yin1 ysin1 z1 zsin1 yout1 ysout1 zo1 zsout1 vcm trim3 trim2 trim1 trim0 ib_in1 ib_out1 vdda vssa cmult
 
 * ---- buffer between the sections ---------------------------------
@@ -44,6 +45,7 @@ xcf2a rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf2b rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf2c rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf2d rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2e rf2_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcm2 n2 nx2 yin2 ysin2 z2 zsin2 yout2 ysout2 zo2 zsout2 vcm trim3 trim2 trim1 trim0 ib_in2 ib_out2 vdda vssa cmult
 
 * ---- driver ------------------------------------------------------

@@ -86,8 +86,9 @@ xm9    b    dz   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2  l=2 ad=1  as=1  pd=
 * four times the load density for 5 uA
 xm10   z    b    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8  l=2 ad=4  as=4  pd=17 ps=17
 
-* Miller 0.2 pF, nulling resistor 25 kOhm (above 1/gm of xm10)
-xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Miller 0.4 pF, nulling resistor 25 kOhm (above 1/gm of xm10). With
+* 0.2 pF the extracted cell gave only 44 degrees on this loop at tt.
+xcc    b    cz   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrz    cz   z    vssa sky130_fd_pr__res_high_po w=0.35 l=24
 
 .ends vcii_m_core

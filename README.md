@@ -9,13 +9,13 @@ The signal path is shown below. The multipliers return to vcm, so each synthesis
 ```
             RF 2 x 32k            ota_buf            RF 2 x 32k            adc_drv
  in ──/\/\─┬─/\/\──┬── n1 ──────[+ x1 ]── b1 ──/\/\─┬─/\/\──┬── n2 ──────[+ x1 ]── out ──┤TG├── cs
-          6 pF     │                               6 pF     │                            samp │  5 pF
+         10 pF     │                              10 pF     │                            samp │  5 pF
                  cmult (80 pF to vcm)                     cmult (80 pF to vcm)               (sampler)
  trim[3:0] ────────┴────────────────────────────────────────┘
  iref ── bias_tree ── every block
 ```
 
-Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (50 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 28 + 2·code units of 10 kOhm, so k = R3/R2 runs from 5.6 to 11.6 over the trim code.
+Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (four units of 12.5 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 20 + 2·code units of R2/4, so k = R3/R2 runs from 5.0 to 12.5 in steps of 0.5 over the trim code. CN (0.5 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.7 pF of MIM.
 
 ## 2 Ports
 
