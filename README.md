@@ -34,15 +34,19 @@ The top cell ormcap (cells/ormcap.sp) has the ports in the following table.
 
 The blocks are listed in the following table, one subcircuit a file under cells/.
 
-| Block | File | Function | Current at tt |
-|---|---|---|---|
-| vcii_p | cells/vcii_p.sp | VCII+: Y amplifier and follower on a class-AB degenerated Y to X pair, Miller Z buffer | 46 uA |
-| vcii_m | cells/vcii_m.sp | VCII-: the same Y port with X turned by PMOS and NMOS mirrors | 42 uA |
-| cmult | cells/cmult.sp | C1, Rs, R2, R3 array with four trim switches, CN, C2, damping branch at n, xin, xout | 88 uA |
-| bias_tree | cells/bias_tree.sp | wide-swing cascoded, degenerated mirrors, six 5 uA outputs | 45 uA with iref |
-| ota_buf | cells/ota_buf.sp | two-stage Miller OTA, NMOS pair, unity-gain buffer | 80 uA |
-| adc_drv | cells/adc_drv.sp | folded-cascode OTA with class-AB output, unity gain | 480 uA |
-| sampler | cells/sampler.sp | the converter's sampling network, a testbench load | |
+| Block | File | Function |
+|---|---|---|
+| vcii_p | cells/vcii_p.sp | VCII+: Y amplifier driving the gate line of a class-AB degenerated Y to X pair, Miller Z buffer |
+| vcii_m | cells/vcii_m.sp | VCII-: the same Y port with X turned by PMOS and NMOS mirrors |
+| cmult | cells/cmult.sp | C1, Rs, R2, R3 array with four trim switches, CN with its lead resistor, damping branch at n, xin, xout |
+| bias_tree | cells/bias_tree.sp | wide-swing cascoded, degenerated mirrors, six 5 uA outputs |
+| ota_buf | cells/ota_buf.sp | two-stage Miller OTA, NMOS pair, unity-gain buffer |
+| adc_drv | cells/adc_drv.sp | folded-cascode OTA with class-AB output, unity gain |
+| sampler | cells/sampler.sp | the converter's sampling network, a testbench load |
+
+The multiplier is drawn by layout/cmult.tcl from the PDK's device generators (`make layout`), and every channel bench simulates its extracted netlist. The picture below is written by layout/picture.py from that GDS.
+
+![cmult layout](doc/cmult_layout.png)
 
 ## 4 Results
 
