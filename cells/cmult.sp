@@ -107,9 +107,10 @@ xrd1 n  rd1 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
 xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ---- CN: dominant pole at N --------------------------------------
-* 0.5 pF, so fN stays above 0.45 MHz at the top code. The 70 kOhm
-* in series sets a lead zero in place of a capacitor across R2.
-xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 0.54 pF, so fN stays above 0.45 MHz at the top code, with room for
+* ss at 3.0 V and 85 C. The 70 kOhm in series sets a lead zero in
+* place of a capacitor across R2.
+xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 xrcn cnz vcm vssa sky130_fd_pr__res_high_po w=0.35 l=70
 
 .ends cmult

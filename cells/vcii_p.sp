@@ -26,9 +26,10 @@ xm1    g    vcm  ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=
 xm2    dy   ys   ts   vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
 xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=1 ad=2  as=2  pd=9  ps=9
-* gate-line capacitor, 100 um2: holds the Y loop's crossover where it
-* was before both halves of the pair were bypassed
-xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=3 as=3 pd=11 ps=11
+* gate-line capacitor, 120 um2: holds the Y loop's crossover where it
+* was before both halves of the pair were bypassed, with room for ff
+* at 3.6 V and -40 C
+xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Y to X mirror

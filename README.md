@@ -15,7 +15,7 @@ The signal path is shown below. The multipliers return to vcm, so each synthesis
  iref ── bias_tree ── every block
 ```
 
-Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (four units of 12.5 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 20 + 2·code units of R2/4, so k = R3/R2 runs from 5.0 to 12.5 in steps of 0.5 over the trim code. CN (0.5 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.7 pF of MIM.
+Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (four units of 12.5 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 20 + 2·code units of R2/4, so k = R3/R2 runs from 5.0 to 12.5 in steps of 0.5 over the trim code. CN (0.54 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.96 pF of MIM.
 
 ## 2 Ports
 
@@ -103,7 +103,7 @@ On a fresh machine with ngspice, the SKY130 PDK and `signoff`, two commands do t
     make channel    # set-up, then the channel at typical: trim search, response, noise and the sampled tone
     make test       # set-up, then the tests of the measurement code
 
-`make signoff` runs the whole sign-off, and `.ci/run` does all three and prints signoff/pending. `signoff run` simulates only the benches that a row judges; `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick) at every corner and leaves their figures in build/design.txt.
+`make signoff` draws the multiplier and runs both sign-off configurations: signoff/cmult.toml judges the drawn cell (DRC, LVS, the ratio on its extracted netlist and its area), and signoff/ormcap.toml the channel at the five corners. `.ci/run` runs the tests and the whole sign-off and prints signoff/pending. `signoff run` simulates only the benches that a row judges. `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick and peaks) at every corner into build/design.txt, and `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml into build/crossings.md. Neither is part of CI.
 
 ## 6 Layout of the repository
 
@@ -114,5 +114,6 @@ On a fresh machine with ngspice, the SKY130 PDK and `signoff`, two commands do t
 | meas/ | measurements: corner, attenuation, phase margin, THD, noise, settling, raw files |
 | tests/ | tests of meas/ (cases in tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review |
+| layout/ | the drawing script of the multiplier, its area estimate and its picture |
+| doc/ | the design review and the layout picture |
 | notes/ | design failures met on the way, with cause and fix |

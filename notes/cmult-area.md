@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 11.73 pF in 5,776 um2 of plates, all stacked over the device rows, so it adds no area. The drawn cell is 17,109 um2, and the area row of signoff/cmult.toml fails. Three arrangements were drawn, as listed in the following table.
+The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM held 11.73 pF in 5,776 um2 of plates in attempt 3 and holds 11.96 pF in 7,044 um2 in the current cell, all stacked over the device rows, so it adds no area. The drawn cell is 17,109 um2, and the area row of signoff/cmult.toml fails. Three arrangements were drawn, as listed in the following table.
 
 | Attempt | Commit | Arrangement | Size (um) | Area (um2) |
 |---|---|---|---|---|
@@ -13,7 +13,7 @@ The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 1
 
 ## 2. Cause
 
-The devices alone nearly fill the budget. layout/estimate.py gives 10,295 um2 for the devices of the schematic as attempt 3 draws them, with 0.5 um spacing and their taps but no wiring. With the generators' rings of attempts 1 and 2 it gave 11,457 um2. Poly resistors take more than half of it, because res_high_po of 0.35 um width is drawn at a 0.83 um pitch. The four 800 um degeneration resistors of xin need 3,420 um2, the eight 100 um resistors of xout about 1,250 um2, and the R2 and R3 array 830 um2.
+The devices alone nearly fill the budget. layout/estimate.py gave 10,295 um2 for the devices of the schematic as attempt 3 draws them (10,877 um2 for the current schematic), with 0.5 um spacing and their taps but no wiring. With the generators' rings of attempts 1 and 2 it gave 11,457 um2. Poly resistors take more than half of it, because res_high_po of 0.35 um width is drawn at a 0.83 um pitch. The four 800 um degeneration resistors of xin need 3,420 um2, the eight 100 um resistors of xout about 1,250 um2, and the R2 and R3 array 830 um2.
 
 In attempt 3 the area divides as shown in the following table.
 
