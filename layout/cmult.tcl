@@ -533,6 +533,18 @@ proc new_tap {class} {
     return $tap
 }
 
+# A tap after the item "before", at the running x of the row
+proc put_tap {class before} {
+    upvar x x reached reached items items row_x row_x
+    set tap [new_tap $class]
+    set x [expr {$x + [spacing $before $tap]}]
+    dict set row_x $tap $x
+    set reached [expr {$x + [width_of $tap] / 2}]
+    set x [expr {$x + [width_of $tap]}]
+    lappend items $tap
+    return $tap
+}
+
 set row_width 0
 set row_heights {}
 set index 0
@@ -546,13 +558,7 @@ foreach row $rows {
         set last [lindex $items end]
         set ahead [expr {$x + [spacing $last $inst] + [width_of $inst]}]
         if {$class ne "other" && ($last eq "" || [class_of $last] ne $class || $ahead - $reached > $reach)} {
-            set tap [new_tap $class]
-            set x [expr {$x + [spacing $last $tap]}]
-            dict set row_x $tap $x
-            set reached [expr {$x + [width_of $tap] / 2}]
-            set x [expr {$x + [width_of $tap]}]
-            lappend items $tap
-            set last $tap
+            set last [put_tap $class $last]
         }
         set x [expr {$x + [spacing $last $inst]}]
         dict set row_x $inst $x
@@ -560,12 +566,7 @@ foreach row $rows {
         set height [expr {max($height, [height_of $inst])}]
         lappend items $inst
         if {$class ne "other" && $x - $reached > $reach} {
-            set tap [new_tap $class]
-            set x [expr {$x + [spacing $inst $tap]}]
-            dict set row_x $tap $x
-            set reached [expr {$x + [width_of $tap] / 2}]
-            set x [expr {$x + [width_of $tap]}]
-            lappend items $tap
+            put_tap $class $inst
         }
     }
     lset rows $index $items

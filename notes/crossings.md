@@ -1,0 +1,40 @@
+# Crossings of the ranges
+
+## 1. Runs
+
+`make crossings` runs each block's shortest bench once at the twelve crossings of benches/crossings.toml, with the extracted multiplier, outside CI. Each crossing is named by process, passives, supply and temperature (ss_low_3v0_m40 is ss devices with low res and cap at 3.0 V and -40 C, and sf and fs are at 3.3 V and 27 C). Run X1 was made on commit ba52fca. The margins are in degrees, and a miss of a row is marked.
+
+The results of run X1 are listed in the following table.
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | att5m (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.195 | 42.1 | 48.552 | 59.529 | 54.36 | 52.25 | 90.38 | 61.37 | 43.48 |
+| ss_low_3v0_85 | 11 | 19.027 | 42.373 | 53.056 | 74.365 | 43.99 (missed) | 51.3 | 102.39 | 63.79 | 62.02 |
+| ss_low_3v6_m40 | 11 | 20.356 | 42.045 | 49.953 | 60.685 | 58.98 | 53.55 | 87.93 | 60.92 | 70.44 |
+| ss_low_3v6_85 | 11 | 19.172 | 42.382 | 53.195 | 75.493 | 48.5 | 52.86 | 101.73 | 63.82 | 61.35 |
+| ff_high_3v0_m40 | 0 | 21.129 | 41.834 | 66.29 | 49.435 | 71.25 | 49.13 | 63.66 | 64.37 | 63.43 |
+| ff_high_3v0_85 | 0 | 19.882 | 41.752 | 68.523 | 61.934 | 63.84 | 61.16 | 91.6 | 66.83 | 80.44 |
+| ff_high_3v6_m40 | 0 | 21.143 | 41.903 | 67.299 | 50.294 | 73.67 | 43.54 (missed) | 65.07 | 64.4 | 60.01 |
+| ff_high_3v6_85 | 0 | 19.894 | 41.906 | 69.095 | 62.834 | 66.22 | 57.16 | 90.74 | 67.1 | 77.04 |
+| ff_3v0_85 | 10 | 19.139 | 41.833 | 54.052 | 72.323 | 48.84 | 53.46 | 101.98 | 64.6 | 63.45 |
+| ss_3v6_m40 | 1 | 20.453 | 42.595 | 66.188 | 51.651 | 71.38 | 45.62 | 66.14 | 63.47 | 74.09 |
+| sf | 4 | 20.434 | 41.968 | 60.074 | 61.097 | 60.52 | 59.21 | 91.84 | 64.65 | 63.17 |
+| fs | 4 | 20.456 | 41.909 | 60.146 | 61.304 | 60.69 | 58.22 | 90.66 | 63.91 | 62.86 |
+
+Every row of the specification held at every crossing in run X1, except two loop margins. xin's Y loop gave 43.5 degrees at ff_high_3v6_m40, and the multiplier loop gave 44.0 degrees at ss_low_3v0_85 at code 15 (46.5 at the code that this process uses, 11). The output noise exceeded only the 60 uV stretch row, at eight crossings. The trim search picked code 0 for ff with high res and cap, where code 0 gives 20.53 kHz at 27 C and 3.3 V, so the range holds the target with 2.7 % in hand at its end. The 5 MHz attenuation at ss_low_3v0_m40, 38.8 dB in an earlier build, was 48.6 dB.
+
+## 2. Attempts
+
+The two misses were mended by the following changes, each run at the two crossings and at ff_hot, where the 1 MHz attenuation and the ch_oob residual have the least margin.
+
+| xcg (W x L, um) | CN (um) | cmult_pm, ss_low_3v0_85 | vcii_pm, ff_high_3v6_m40 | att1m at ff_hot | ch_oob residual at ff_hot |
+|---|---|---|---|---|---|
+| 10 x 10 | 15.8 | 43.99 | 43.54 | 41.55 dB | 4.18 mV |
+| 10 x 12 | 17.0 | 48.96 | 47.08 | 40.10 dB | 4.94 mV |
+| 10 x 14 | 17.5 | 50.26 | 50.35 | 39.33 dB (missed) | 5.40 mV (missed) |
+| 10 x 12 | 15.8 | 43.07 | 47.10 | 41.25 dB | 4.33 mV |
+| 10 x 12 | 16.4 | 46.28 | 47.07 | 40.67 dB | 4.63 mV |
+
+A larger CN lowers the pole at N, which steadies the multiplier loop at the top code but lets k(s) fall earlier above the band, so the 1 MHz attenuation at ff_hot pays for it. The last line was kept (commit 00d7856). Run X2 repeats the whole crossings run on that commit.
+
+XTABLE2
