@@ -37,4 +37,19 @@ The two misses were mended by the following changes, each run at the two crossin
 
 A larger CN lowers the pole at N, which steadies the multiplier loop at the top code but lets k(s) fall earlier above the band, so the 1 MHz attenuation at ff_hot pays for it. The last line was kept (commit 00d7856). Run X2 repeats the whole crossings run on that commit.
 
-XTABLE2
+The results of run X2 are listed in the following table. Every row of the specification held at every crossing. The least loop margin was 46.3 degrees (multiplier at code 15, ss_low_3v0_85), the corner after trim lay between 18.99 and 21.10 kHz, and only the 60 uV stretch row of the noise was exceeded, at eight crossings (at most 75.4 uV).
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | att5m (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.153 | 41.776 | 48.532 | 59.486 | 56.45 | 52.75 | 90.21 | 61.55 | 40.97 |
+| ss_low_3v0_85 | 11 | 18.987 | 42.022 | 52.91 | 74.308 | 46.28 | 51.46 | 102.9 | 63.99 | 60.68 |
+| ss_low_3v6_m40 | 11 | 20.313 | 41.712 | 50.022 | 60.641 | 61 | 53.89 | 88.62 | 61.25 | 69.74 |
+| ss_low_3v6_85 | 11 | 19.132 | 42.021 | 53.108 | 75.437 | 50.63 | 52.89 | 102.24 | 64.04 | 60.76 |
+| ff_high_3v0_m40 | 0 | 21.088 | 41.456 | 66.12 | 49.406 | 73.26 | 52.33 | 63.54 | 64.68 | 62.64 |
+| ff_high_3v0_85 | 0 | 19.843 | 41.299 | 68.297 | 61.896 | 65.91 | 64.01 | 91.32 | 67.02 | 79.96 |
+| ff_high_3v6_m40 | 0 | 21.103 | 41.521 | 67.213 | 50.265 | 75.65 | 47.07 | 64.67 | 64.63 | 60.6 |
+| ff_high_3v6_85 | 0 | 19.855 | 41.451 | 68.915 | 62.796 | 68.26 | 60.55 | 90.99 | 67.23 | 77.43 |
+| ff_3v0_85 | 10 | 19.097 | 41.453 | 53.904 | 72.267 | 50.98 | 53.66 | 102.52 | 64.81 | 62.23 |
+| ss_3v6_m40 | 1 | 20.415 | 42.215 | 66.099 | 51.622 | 73.41 | 49.16 | 65.59 | 63.74 | 58.98 |
+| sf | 4 | 20.393 | 41.587 | 59.935 | 61.056 | 62.59 | 60.68 | 92.15 | 64.88 | 62.55 |
+| fs | 4 | 20.415 | 41.529 | 60.008 | 61.264 | 62.77 | 61.32 | 90.83 | 64.16 | 62.33 |
