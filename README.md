@@ -50,49 +50,49 @@ The multiplier is drawn by layout/cmult.tcl from the PDK's device generators (`m
 
 ## 4 Results
 
-All figures below are from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet, and the model is not built. Run S1 is the sign-off run of `bash .ci/run` on a clean clone of commit d3d6906 (`signoff run signoff/ormcap.toml`, five corners). Run D1 is `signoff sim` of the benches without rows, one bench at one corner, on the same cells (what `make design` runs).
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S2 is the sign-off run of `.ci/run` on a clean clone of commit 83538ec (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). Later commits changed no circuit or bench. In run S2 the faults check failed, because the patch of the output-conveyor fault no longer applied. Its refreshed patch is not caught (signoff/pending), and the full run was not repeated. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
 
-The rows of the specification and the project's own rows are listed in the following table, each with its worst value over the five corners.
+The rows of the specification and the project's own rows are listed in the following table, each with its worst and best value over the five corners.
 
 | Row | Limit | Worst | Where | Best | Run |
 |---|---|---|---|---|---|
-| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.026 dB | tt | | S1 |
-| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.061 dB | ss_hot | 0.011 dB | S1 |
-| -3 dB corner after trim (f3db) | 18 to 22 kHz | 18.98 kHz | ss_hot | 20.43 kHz | S1 |
-| DC gain | -0.3 to 0.3 dB | -0.052 dB | ff_hot | -0.038 dB | S1 |
-| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.8 uV | ff_hot | 51.9 uV | S1 |
-| Attenuation at 500 kHz | at least 40 dB | 41.4 dB | ss_hot | 42.6 dB | S1 |
-| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.9 dBc | ss_hot | -73.4 dBc | S1 |
-| Driver settling, 1 V step to 200 uV | at most 250 ns | 70.0 ns | ss_hot | 54.1 ns | S1 |
-| Power at tt, 3.3 V | at most 4.0 mW | 2.47 mW | tt | | S1 |
-| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.47 % | tt | | S1 |
-| Phase margin, ota_buf | at least 45 deg | 72.6 deg | ff_hot | 89.2 deg | S1 |
-| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 55.4 deg | ff_cold | 61.7 deg | S1 |
-| Phase margin, conveyors' inner loops | at least 45 deg | 50.4 deg | ff_cold | 67.5 deg | S1 |
-| Phase margin, multiplier at n1 and n2, codes 0 and 15 | at least 45 deg | 47.7 deg | ff_hot | 62.5 deg | S1 |
-| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 47.8 us | ss_hot | 28.4 us | S1 |
-| Output noise, stretch | at most 60 uV | 73.8 uV (unmet) | ff_hot | 51.9 uV | S1 |
-| Attenuation at 1 MHz (own row) | at least 40 dB | 42.1 dB | ss_hot | 44.6 dB | S1 |
-| Attenuation at 5 MHz (own row) | at least 40 dB | 41.8 dB | ff_hot | 55.4 dB | S1 |
-| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 7.79 | ff_hot | 9.87 | S1 |
-| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0 mV | all | | S1 |
-| DC shift at n, 0.5 V at 1 or 5 MHz (own row) | at most 5 mV | 40.4 mV (unmet) | ss_hot | 0.86 mV | S1 |
+| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.053 dB | tt | | S2 |
+| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.024 dB | S2 |
+| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.10 kHz | ff_hot | 20.41 kHz | S2 |
+| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.058 dB | S2 |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.4 uV | ff_hot | 50.6 uV | S2 |
+| Attenuation at 500 kHz | at least 40 dB | 41.3 dB | ff_cold | 42.2 dB | S2 |
+| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.2 dBc | S2 |
+| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.4 ns | ss_hot | 60.6 ns | S2 |
+| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt | | S2 |
+| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.73 % | tt | | S2 |
+| Phase margin, ota_buf | at least 45 deg | 64.4 deg | ss_cold | 101.7 deg | S2 |
+| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 66.3 deg | S2 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 54.5 deg | ff_hot | 65.7 deg | S2 |
+| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 54.4 deg | ff_hot | 70.2 deg | S2 |
+| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 42.7 us | ff_hot | 38.5 us | S2 |
+| Output noise, stretch | at most 60 uV | 73.4 uV (unmet) | ff_hot | 50.6 uV | S2 |
+| Attenuation at 1 MHz (own row) | at least 40 dB | 40.7 dB | ff_hot | 44.7 dB | S2 |
+| Attenuation at 5 MHz (own row) | at least 40 dB | 51.5 dB | ff_cold | 67.4 dB | S2 |
+| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 8.11 | ff_hot | 10.17 | S2 |
+| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.004 mV | ff_cold | 0.002 mV | S2 |
+| DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S2 |
+| Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S2 |
 
-The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item.
+The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item. The trim search of run S2 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
 
-The trim search of run S1 chose code 5 at tt, code 1 at ss and code 13 at ff. Block figures from run D1 are listed in the following table.
+The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
-| Figure | tt | Worst corner |
-|---|---|---|
-| xin alpha at 10 kHz, bandwidth | 0.998, 39 MHz | 29.6 MHz (ss_hot) |
-| xout alpha at 10 kHz, bandwidth | -0.989, 31 MHz | 22.9 MHz (ss_hot) |
-| xin Z buffer beta at 10 kHz | 0.9994 | 0.9990 (ss_hot) |
-| xin Y port at 5 MHz | 8.7 kOhm | 16.4 kOhm (ss_hot) |
-| ota_buf noise, 10 Hz to 100 kHz | 6.2 uV | 7.1 uV (ff_hot) |
-| adc_drv noise, 10 Hz to 100 kHz | 5.9 uV | 6.6 uV (ff_hot) |
-| Sampler on-resistance, 1.2 to 2.2 V | 119 Ohm | 197 Ohm (ss_hot) |
-| Bias tree output error, 0.5 to 1.8 V | 0.03 % | 0.20 % (ff_cold) |
-| Multiplier kick at code 15, rebound | 31 % | 42 % (ff_hot) |
+| Item | Limit | Result | Run |
+|---|---|---|---|
+| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S2 |
+| LVS against cells/cmult.sp and the conveyors | match | match | S2 |
+| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 8.14 to 10.15 | S2 |
+| MIM in one multiplier | at most 12 pF | 11.96 pF | layout/estimate.py |
+| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S2 |
+| One R3 unit shorted in the drawing script | caught | caught by LVS | S2 |
+
+The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
 
 ## 5 Usage
 
