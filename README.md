@@ -50,47 +50,47 @@ The multiplier is drawn by layout/cmult.tcl from the PDK's device generators (`m
 
 ## 4 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S2 is the sign-off run of `.ci/run` on a clean clone of commit 83538ec (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). Later commits changed no circuit or bench. In run S2 the faults check failed, because the patch of the output-conveyor fault no longer applied. Its refreshed patch is not caught (signoff/pending), and the full run was not repeated. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst and best value over the five corners.
 
 | Row | Limit | Worst | Where | Best | Run |
 |---|---|---|---|---|---|
-| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.053 dB | tt | | S2 |
-| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.024 dB | S2 |
-| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.10 kHz | ff_hot | 20.41 kHz | S2 |
-| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.058 dB | S2 |
-| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.4 uV | ff_hot | 50.6 uV | S2 |
-| Attenuation at 500 kHz | at least 40 dB | 41.3 dB | ff_cold | 42.2 dB | S2 |
-| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.2 dBc | S2 |
-| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.4 ns | ss_hot | 60.6 ns | S2 |
-| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt | | S2 |
-| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.73 % | tt | | S2 |
-| Phase margin, ota_buf | at least 45 deg | 64.4 deg | ss_cold | 101.7 deg | S2 |
-| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 66.3 deg | S2 |
-| Phase margin, conveyors' inner loops | at least 45 deg | 54.5 deg | ff_hot | 65.7 deg | S2 |
-| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 54.4 deg | ff_hot | 70.2 deg | S2 |
-| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 42.7 us | ff_hot | 38.5 us | S2 |
-| Output noise, stretch | at most 60 uV | 73.4 uV (unmet) | ff_hot | 50.6 uV | S2 |
-| Attenuation at 1 MHz (own row) | at least 40 dB | 40.7 dB | ff_hot | 44.7 dB | S2 |
-| Attenuation at 5 MHz (own row) | at least 40 dB | 51.5 dB | ff_cold | 67.4 dB | S2 |
-| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 8.11 | ff_hot | 10.17 | S2 |
-| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.004 mV | ff_cold | 0.002 mV | S2 |
-| DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S2 |
-| Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S2 |
+| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.053 dB | tt | | S3 |
+| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.024 dB | S3 |
+| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.10 kHz | ff_hot | 20.41 kHz | S3 |
+| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.058 dB | S3 |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.4 uV | ff_hot | 50.6 uV | S3 |
+| Attenuation at 500 kHz | at least 40 dB | 41.3 dB | ff_cold | 42.2 dB | S3 |
+| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.2 dBc | S3 |
+| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.4 ns | ss_hot | 60.6 ns | S3 |
+| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt | | S3 |
+| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.73 % | tt | | S3 |
+| Phase margin, ota_buf | at least 45 deg | 64.4 deg | ss_cold | 101.7 deg | S3 |
+| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 66.3 deg | S3 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 54.5 deg | ff_hot | 65.7 deg | S3 |
+| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 54.4 deg | ff_hot | 70.2 deg | S3 |
+| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 42.7 us | ff_hot | 38.5 us | S3 |
+| Output noise, stretch | at most 60 uV | 73.4 uV (unmet) | ff_hot | 50.6 uV | S3 |
+| Attenuation at 1 MHz (own row) | at least 40 dB | 40.7 dB | ff_hot | 44.7 dB | S3 |
+| Attenuation at 5 MHz (own row) | at least 40 dB | 51.5 dB | ff_cold | 67.4 dB | S3 |
+| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 8.11 | ff_hot | 10.17 | S3 |
+| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.004 mV | ff_cold | 0.002 mV | S3 |
+| DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S3 |
+| Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S3 |
 
-The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item. The trim search of run S2 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
+The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
 
 The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
 | Item | Limit | Result | Run |
 |---|---|---|---|
-| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S2 |
-| LVS against cells/cmult.sp and the conveyors | match | match | S2 |
-| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 8.14 to 10.15 | S2 |
+| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S3 |
+| LVS against cells/cmult.sp and the conveyors | match | match | S3 |
+| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 8.14 to 10.15 | S3 |
 | MIM in one multiplier | at most 12 pF | 11.96 pF | layout/estimate.py |
-| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S2 |
-| One R3 unit shorted in the drawing script | caught | caught by LVS | S2 |
+| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S3 |
+| One R3 unit shorted in the drawing script | caught | caught by LVS | S3 |
 
 The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
 
