@@ -39,6 +39,17 @@ def measure(work, head, netlist, code, vccd):
     }
 
 
+def untrimmed_hz(work, head, netlist, vccd):
+    """The corner at the trim register's reset code, before the code found at test is written."""
+    channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(trim.RESET_CODE, vccd))
+    trim.run(work, "untrimmed", "\n".join([
+        f"* channel response at the reset code\n{head}\n.include {netlist}", channel,
+        ".option klu",
+        ".control", "set filetype=binary", "ac dec 40 500 100k", "write untrimmed.raw v(out)", ".endc", ".end"]))
+    ac = raw.plot(work / "untrimmed.raw", "AC")
+    return response.corner_hz(ac.scale.real, ac["v(out)"], reference_hz=500)
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -47,6 +58,7 @@ def main():
 
     code, _ = trim.search(work, base, netlist)
     figures = measure(work, trim.header(base), netlist, code, vccd)
+    figures["f3db_untrimmed_khz"] = untrimmed_hz(work, trim.header(base), netlist, vccd) / 1e3
 
     print(f"code = {code}")
     for name, value in figures.items():

@@ -19,6 +19,7 @@ from meas import raw, response  # noqa: E402
 
 TARGET_HZ = 20e3
 CODES = range(16)
+RESET_CODE = 5
 SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 SEARCH_VCCD = 1.8
