@@ -6,7 +6,7 @@ CONFIG  := signoff/ormcap.toml
 CELL    := signoff/cmult.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout channel signoff design crossings pending lock clean
+.PHONY: setup test layout channel signoff design crossings plots pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -63,6 +63,13 @@ design: setup layout
 crossings: setup layout
 	@mkdir -p build
 	python3 benches/crossings.py build/crossings.md 4
+
+# ---- datasheet curves ------------------------------------------
+# From the last `make signoff`; RUN names that run in every title.
+RUN ?= local
+
+plots: setup
+	python3 doc/plots.py build/signoff/ormcap $(RUN)
 
 pending:
 	@cat signoff/pending

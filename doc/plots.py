@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------
+# doc/plots.py  datasheet curves from a sign-off run
+# ----------------------------------------------------------------
+"""Usage: plots.py RUN_FOLDER RUN_NAME
+
+RUN_FOLDER is the build/signoff/ormcap folder of a `signoff run`
+(or a copy of it). The PNGs in doc/ are written by this script, and
+each names RUN_NAME in its title."""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import raw  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+STYLE = {"tt": "k-", "ss_cold": "b--", "ss_hot": "b-", "ff_cold": "r--", "ff_hot": "r-"}
+SIZE = (6.0, 3.6)
+DPI = 90
+
+# ch_tran's record: one cycle of 1 kHz, 1000 samples from 100 us
+SETTLE = 100e-6
+PERIOD = 1e-6
+HOLD_MIDDLE = 750e-9
+COUNT = 1000
+
+
+def bench_file(run, bench, corner, name):
+    path = run / "spec" / bench / corner / name
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    return path
+
+
+def code_of(run, bench, corner):
+    for line in bench_file(run, bench, corner, "command.log").read_text().splitlines():
+        if line.startswith("code = "):
+            return int(line.split("=")[1])
+    raise SystemExit(f"plots: no code in {bench}/{corner}/command.log")
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=DPI)
+    plt.close(figure)
+
+
+# ---- response over the corners -----------------------------------
+def response(run, title):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        ac = raw.plot(bench_file(run, "ch", corner, "ac.raw"), "AC")
+        freq, out = ac.scale.real, np.abs(ac["v(out)"])
+        axis.semilogx(freq, 20 * np.log10(out), STYLE[corner],
+                      label=f"{corner}, code {code_of(run, 'ch', corner)}")
+    axis.axvline(20e3, color="grey", linewidth=0.6)
+    axis.axvline(500e3, color="grey", linewidth=0.6)
+    axis.set_xlim(100, 10e6)
+    axis.set_ylim(-100, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"Response at the trimmed code, extracted multiplier ({title})", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "response.png")
+
+
+# ---- output noise density -----------------------------------------
+def noise(run, title):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        plot = raw.plot(bench_file(run, "ch", corner, "noise.raw"), "Noise Spectral")
+        axis.loglog(plot.scale.real, plot["onoise_spectrum"].real * 1e9, STYLE[corner], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise at out (nV/rtHz)")
+    axis.set_title(f"Output noise density, extracted multiplier ({title})", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "noise.png")
+
+
+# ---- sampled 1 kHz record -----------------------------------------
+def spectrum(run, title):
+    tran = raw.plot(bench_file(run, "ch_tran", "tt", "ch_tran.raw"), "Transient")
+    time = tran.scale.real
+    instants = SETTLE + np.arange(COUNT) * PERIOD + HOLD_MIDDLE
+    if instants[-1] > time[-1]:
+        raise SystemExit("plots: ch_tran's record ends before its last sample")
+    record = np.interp(instants, time, tran["v(cs)"].real)
+    bins = np.abs(np.fft.rfft(record - record.mean())) / (COUNT / 2)
+    level = 20 * np.log10(np.maximum(bins, 1e-12) / bins[1])
+    figure, axis = plt.subplots(figsize=SIZE)
+    shown = np.arange(1, 51)
+    axis.vlines(shown, -160, level[shown], colors="k", linewidth=1.2)
+    axis.set_xlim(0, 50)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title(f"1 kHz, 800 mVpp sampled at 1 MS/s on cs, tt ({title})", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    save(figure, "spectrum.png")
+
+
+# ---- driver settling on the sampling capacitor ----------------------
+def settling(run, title):
+    tran = raw.plot(bench_file(run, "drv_settle", "tt", "drv_settle.raw"), "Transient")
+    time = tran.scale.real
+    samp = tran["v(samp)"].real
+    closed = np.nonzero(samp >= samp.max() / 2)[0]
+    if len(closed) == 0:
+        raise SystemExit("plots: samp never closes the switch in drv_settle")
+    start = time[closed[0]]
+    figure, axis = plt.subplots(figsize=SIZE)
+    after = time >= start
+    for name, style, label in (("v(csu)", "b-", "rising"), ("v(csd)", "r-", "falling")):
+        cs = tran[name].real
+        axis.semilogy((time[after] - start) * 1e9, np.abs(cs[after] - cs[-1]) * 1e3, style, label=label)
+    axis.axhline(0.2, color="grey", linewidth=0.8)
+    axis.set_xlim(0, 300)
+    axis.set_ylim(1e-3, 2e3)
+    axis.set_xlabel("time after the switch closes (ns)")
+    axis.set_ylabel("|cs - final value| (mV)")
+    axis.set_title(f"1 V steps on the 5 pF sampling capacitor, tt ({title})", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "settling.png")
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    run, title = Path(argv[1]), f"run {argv[2]}"
+    for draw in (response, noise, spectrum, settling):
+        draw(run, title)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
