@@ -32,6 +32,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cmult.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	@grep '^cmult:' $(LAYOUT_DIR)/magic.log
 	@test -s $(LAYOUT_DIR)/cmult.gds
+	python3 layout/estimate.py --channel
 
 # ---- channel at typical -------------------------------------------
 channel: setup layout

@@ -36,7 +36,7 @@ ARRAY_UNIT = re.compile(r"x(r2_|r3_|t\d_)")
 def subcircuits(path):
     found, current = {}, None
     for line in path.read_text().splitlines():
-        words = line.split()
+        words = re.split(r"\s\$\s|;", line)[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
@@ -99,10 +99,11 @@ def generator(model, size):
         return model, {"w": round(size["w"] / fingers, 3), "l": size["l"], "nf": fingers, "topc": 1, "botc": 0, "guard": 0}, 1
     if "res_high_po" in model:
         width = size.get("w", 0.69 if model.endswith("0p69") else 0.35)
-        if width != 0.35:
+        if width not in (0.35, 0.69):
             raise SystemExit(f"no generator for {model} w={width}")
         fingers = resistor_fingers(size["l"])
-        return "sky130_fd_pr__res_high_po_0p35", {"l": round(size["l"] / fingers, 3), "nx": fingers}, 1
+        kit = "sky130_fd_pr__res_high_po_0p35" if width == 0.35 else "sky130_fd_pr__res_high_po_0p69"
+        return kit, {"l": round(size["l"] / fingers, 3), "nx": fingers}, 1
     if "mim" in model:
         plates = math.ceil(size["w"] * size["l"] / MIM_SIDE_MAX ** 2 - 1e-9)
         side = round(math.sqrt(size["w"] * size["l"] / plates), 2)
@@ -130,40 +131,17 @@ def measure(calls):
     return sizes
 
 
-def main():
-    cells = {}
-    for name in ("cmult", "vcii_p", "vcii_m"):
-        cells.update(subcircuits(ROOT / "cells" / f"{name}.sp"))
-    found = list(devices(cells, "cmult"))
-
-    # ---- one generator call per distinct device ------------------
-    # The R2 and R3 units are drawn as one array in one guard ring.
-    units = [(path, size) for path, model, nets, size in found if ARRAY_UNIT.match(path)]
-    if not units or len({size["l"] for _, size in units}) != 1:
-        sys.exit("the R2 and R3 units must exist and share one length")
-    array = ("sky130_fd_pr__res_high_po_0p35", {"l": units[0][1]["l"], "nx": len(units) + ARRAY_DUMMIES})
-    calls, plan = [(array[0], tuple(sorted(array[1].items())))], []
-    for path, model, nets, size in found:
-        if ARRAY_UNIT.match(path):
-            plan.append((path, "array unit", nets, 0, 1))
-            continue
-        kit, params, copies = generator(model, size)
-        key = (kit, tuple(sorted(params.items())))
-        if key not in calls:
-            calls.append(key)
-        plan.append((path, model, nets, calls.index(key), copies))
-    sizes = measure([(kit, dict(params)) for kit, params in calls])
-
-    # ---- sum by block ----------------------------------------------
+def accumulate(plan, sizes, calls, block_of, array_count=1):
+    """Device, deep n-well and MIM areas with spacing, by block."""
     area = defaultdict(lambda: defaultdict(float))
     largest = []
     mim_pf = defaultdict(float)
     wells = defaultdict(lambda: defaultdict(list))
     for path, model, nets, index, copies in plan:
         width, height = sizes[index]
-        name = block(path)
+        name = block_of(path)
         if model == "array unit":
-            area[name]["devices"] += (width + GAP) * (height + GAP) / array[1]["nx"]
+            area[name]["devices"] += (width + GAP) * (height + GAP) / array_count
             continue
         largest.append((copies * width * height, path, model))
         if "mim" in model:
@@ -187,6 +165,38 @@ def main():
             inner_w = sum(width + GAP for width, _ in members) - GAP
             inner_h = max(height for _, height in members)
             area[name]["deep n-wells"] += (inner_w + 2 * DNW_INSIDE + DNW_SPACE) * (inner_h + 2 * DNW_INSIDE + DNW_SPACE)
+    return area, mim_pf, largest
+
+
+def plan_calls(found, calls, plan):
+    """Append one generator call per distinct device, and each device's place in the plan."""
+    for path, model, nets, size in found:
+        kit, params, copies = generator(model, size)
+        key = (kit, tuple(sorted(params.items())))
+        if key not in calls:
+            calls.append(key)
+        plan.append((path, model, nets, calls.index(key), copies))
+
+
+def main():
+    cells = {}
+    for name in ("cmult", "vcii_p", "vcii_m"):
+        cells.update(subcircuits(ROOT / "cells" / f"{name}.sp"))
+    found = list(devices(cells, "cmult"))
+
+    # ---- one generator call per distinct device ------------------
+    # The R2 and R3 units are drawn as one array in one guard ring.
+    units = [(path, size) for path, model, nets, size in found if ARRAY_UNIT.match(path)]
+    if not units or len({size["l"] for _, size in units}) != 1:
+        sys.exit("the R2 and R3 units must exist and share one length")
+    array = ("sky130_fd_pr__res_high_po_0p35", {"l": units[0][1]["l"], "nx": len(units) + ARRAY_DUMMIES})
+    calls, plan = [(array[0], tuple(sorted(array[1].items())))], []
+    plan += [(path, "array unit", nets, 0, 1) for path, model, nets, size in found if ARRAY_UNIT.match(path)]
+    plan_calls([device for device in found if not ARRAY_UNIT.match(device[0])], calls, plan)
+    sizes = measure([(kit, dict(params)) for kit, params in calls])
+
+    # ---- sum by block ----------------------------------------------
+    area, mim_pf, largest = accumulate(plan, sizes, calls, block, array[1]["nx"])
     width, height = sizes[0]
     area["R2/R3 array and trim"]["devices"] += ARRAY_DUMMIES * (width + GAP) * (height + GAP) / array[1]["nx"]
 
@@ -217,5 +227,60 @@ def main():
     print(text, end="")
 
 
+# ---- whole channel ---------------------------------------------------
+CHANNEL_BLOCKS = {"xrf": "RF", "xcf": "RF midpoint capacitors", "xbuf": "ota_buf", "xdrv": "adc_drv", "xbias": "bias_tree"}
+
+
+def channel_block(path):
+    top = path.split(".")[0]
+    for prefix, name in CHANNEL_BLOCKS.items():
+        if top.startswith(prefix):
+            return name
+    raise SystemExit(f"no channel block for {path}")
+
+
+def drawn_cmult():
+    """Bounding box of the drawn multiplier, as make layout printed it."""
+    log = OUT.parent / "magic.log"
+    found = re.search(r"^cmult: (\S+) x (\S+) um", log.read_text(), re.M) if log.is_file() else None
+    if not found:
+        sys.exit(f"no drawn multiplier in {log}: run make layout first")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def channel():
+    cells = {}
+    for name in ("ormcap", "ota_buf", "adc_drv", "bias_tree"):
+        cells.update(subcircuits(ROOT / "cells" / f"{name}.sp"))
+    # both multipliers are counted at their drawn size
+    cells["cmult"] = {"ports": [], "elements": []}
+    found = list(devices(cells, "ormcap_core"))
+    calls, plan = [], []
+    plan_calls(found, calls, plan)
+    sizes = measure([(kit, dict(params)) for kit, params in calls])
+    area, mim_pf, _ = accumulate(plan, sizes, calls, channel_block)
+
+    rows = [(name, area[name]["devices"] + area[name]["deep n-wells"], area[name]["mim"], mim_pf[name])
+            for name in CHANNEL_BLOCKS.values()]
+    multiplier = drawn_cmult()
+    rows.append(("cmult, drawn, two", 2 * multiplier, 0.0, 0.0))
+    head = f"{'block':<24} {'devices':>9} {'MIM':>9} {'MIM pF':>7} {'side by side':>13}"
+    lines = [head, "-" * len(head)]
+    lines += [f"{name:<24} {dev:9.0f} {mim:9.0f} {pf:7.2f} {dev + mim:13.0f}" for name, dev, mim, pf in rows]
+    total = sum(dev + mim for _, dev, mim, _ in rows)
+    lines.append(f"{'total':<24} {'':>9} {'':>9} {'':>7} {total:13.0f}")
+    lines.append("")
+    lines.append("Areas in um2, with spacing; the multipliers at their drawn bounding box. The sampler is the")
+    lines.append("converter's and is not counted. Wiring channels between the blocks are not counted.")
+    text = "\n".join(lines) + "\n"
+    (OUT.parent / "estimate_channel.txt").write_text(text)
+    print(text, end="")
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--channel"]:
+        channel()
+    elif sys.argv[1:]:
+        sys.exit("usage: estimate.py [--channel]")
+    else:
+        main()
