@@ -6,7 +6,7 @@ CONFIG  := signoff/ormcap.toml
 CELL    := signoff/cmult.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout channel signoff design crossings pending lock clean
+.PHONY: setup test layout channel logic signoff design crossings pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -37,6 +37,11 @@ layout:
 channel: setup layout
 	signoff sim $(CONFIG) ch --corner tt
 	signoff sim $(CONFIG) ch_tran --corner tt
+
+# ---- trim register ------------------------------------------------
+logic:
+	signoff sim $(CONFIG) logic_tb
+	signoff sim $(CONFIG) logic_flow
 
 # ---- whole sign-off -----------------------------------------------
 # Both configurations run whole, and either failing fails the target.

@@ -48,7 +48,35 @@ The multiplier is drawn by layout/cmult.tcl from the PDK's device generators (`m
 
 ![cmult layout](doc/cmult_layout.png)
 
-## 4 Results
+## 4 Trim register
+
+The trim code is held by trim_reg (rtl/trim_reg.sv), a four-bit register in the 1.8 V core domain whose outputs drive trim3 to trim0. Reset loads code 5, the typical code, and the converter's firmware then writes the code found for the die at test. Reset is asynchronous, so the pins hold code 5 from the moment rst_n is asserted, whether the clock runs or not. A code is taken on a rising edge of clk while write is high.
+
+The register has the ports in the following table.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | core clock, 50 MHz in the flow's constraints |
+| rst_n | input | 1 | reset, active low, loads code 5 |
+| write | input | 1 | write strobe, sampled on the rising edge of clk |
+| code | input | 4 | code to be written |
+| trim | output | 4 | trim3 to trim0 of the channel, 0 / vccd |
+
+Two command benches judge it, and `make logic` runs both. logic_tb compiles the register with benches/logic_tb.sv in Icarus. The testbench writes every code and reads it back at the pins, checks that a code on the bus without the strobe is not taken, and asserts reset in the middle of a write. It prints `failures` and `unknown_outputs`, the count of x or z seen at the pins at any change or clock edge from the first assertion of reset. logic_flow runs the stock OpenROAD flow on sky130hd with the settings in rtl/flow/ to a routed block in a 60 x 60 um die, and times it with a 5 % derate at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners. It prints `violations`, the sum of the flow's counts of routing DRC, antenna, slew, capacitance, fanout, setup and hold violations, and `setup_slack_ns` and `hold_slack_ns`, each the worst of the two corners. A bench whose tool is missing, whose run stops or whose report lacks a figure exits non-zero and prints no figure.
+
+The benches printed the figures in the following table. logic_tb takes about 2 s and logic_flow about 2 minutes on two threads.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| logic_bench | failures | 0 | 0 |
+| logic_reset | unknown_outputs | 0 | 0 |
+| logic_route | violations | 0 | 0 |
+| logic_setup | setup_slack_ns | at least 0 ns | 13.655 ns (slow) |
+| logic_hold | hold_slack_ns | at least 0 ns | 0.402 ns (fast) |
+
+The planted fault tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and logic_tb then reports 6 failures.
+
+## 5 Results
 
 Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
 
@@ -79,7 +107,7 @@ The rows of the specification and the project's own rows are listed in the follo
 | DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S3 |
 | Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S3 |
 
-The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
+The model's agreement and the model's SNR are not measured, because the model is not built. signoff/pending lists them with every other open item. The trim register's rows are given in section 4. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
 
 The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
@@ -94,23 +122,25 @@ The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
 The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
 
-## 5 Usage
+## 6 Usage
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It runs the benches at the five corners of the specification and judges every figure against the locked limits in signoff/ormcap.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
-On a fresh machine with ngspice, the SKY130 PDK and `signoff`, two commands do the work:
+On a fresh machine with ngspice, Icarus Verilog, Yosys, the OpenROAD flow scripts ($FLOW_HOME), the SKY130 PDK and `signoff`, three commands do the work:
 
     make channel    # set-up, then the channel at typical: trim search, response, noise and the sampled tone
     make test       # set-up, then the tests of the measurement code
+    make logic      # the trim register's testbench and its OpenROAD flow
 
 `make signoff` draws the multiplier and runs both sign-off configurations: signoff/cmult.toml judges the drawn cell (DRC, LVS, the ratio on its extracted netlist and its area), and signoff/ormcap.toml the channel at the five corners. `.ci/run` runs the tests and the whole sign-off and prints signoff/pending. `signoff run` simulates only the benches that a row judges. `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick and peaks) at every corner into build/design.txt, and `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml into build/crossings.md. Neither is part of CI.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file |
-| benches/ | ngspice testbenches and the Python that reads their results |
+| rtl/ | the trim register and its flow settings and constraints (rtl/flow/) |
+| benches/ | ngspice and Icarus testbenches and the Python that runs them or reads their results |
 | meas/ | measurements: corner, attenuation, phase margin, THD, noise, settling, raw files |
 | tests/ | tests of meas/ (cases in tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
