@@ -3,6 +3,7 @@
 # benches/ch_startup.py  settling of out after the supply ramp
 # ----------------------------------------------------------------
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,12 +17,36 @@ from meas import raw, response, settle  # noqa: E402
 RAMP_END = 10e-6
 TOLERANCE = 1e-3
 INPUT = 1.7
+RESET_CODE = 5
+BEFORE_WRITE = 14e-6
+
+
+def pin_code(run, at, high):
+    """The code that trim3 to trim0 carry at the time given."""
+    time = run.scale.real
+    code = 0
+    for bit in range(4):
+        level = np.interp(at, time, run[f"v(t{bit})"].real)
+        if min(level, high - level) > 0.1 * high:
+            raise response.MeasureError(f"t{bit} at {level:.3f} V is no logic level at {at * 1e6:.1f} us")
+        code |= int(level > high / 2) << bit
+    return code
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     run = raw.plot(work / "ch_startup.raw", "Transient")
     time, out = run.scale.real, run["v(out)"].real
+
+    # the register must start on its reset code and take the process's code
+    written = re.findall(r"(?m)^\.param code=(\d+)\s*$", (work / "ch_startup.sp").read_text())
+    if len(written) != 1:
+        sys.exit("ch_startup: the deck has no single '.param code=' line")
+    high = float(os.environ["SIGNOFF_VCCD"])
+    for at, wanted in ((BEFORE_WRITE, RESET_CODE), (time[-1], int(written[0]))):
+        seen = pin_code(run, at, high)
+        if seen != wanted:
+            sys.exit(f"ch_startup: the trim pins carry code {seen} at {at * 1e6:.1f} us, not {wanted}")
 
     # the last 50 us must be flat and near the input, or the channel never started
     tail = time >= time[-1] - 50e-6

@@ -19,11 +19,29 @@ vvcm  vcmsrc 0 pwl(0 0 10u 1.7)
 rvcm  vcmsrc vcm 10
 iref  vdda iref pwl(0 0 10u 10u)
 
-* ---- trim pins at the fixed code, from the core supply -----------
-vt3   t3 0 pwl(0 0 10u {vccd*floor(code/8)})
-vt2   t2 0 pwl(0 0 10u {vccd*(floor(code/4)-2*floor(code/8))})
-vt1   t1 0 pwl(0 0 10u {vccd*(floor(code/2)-2*floor(code/4))})
-vt0   t0 0 pwl(0 0 10u {vccd*(code-2*floor(code/2))})
+* ---- trim register in Icarus, from the core supply --------------
+* The core domain is up before the analog supply ramps, so the register
+* holds its reset code 5 from the start. The firmware writes the
+* process's code at twrite, with the bus clock running for three cycles
+* only, so the digital events stay few.
+.param twrite=15u tclk=20n tedge=1n
+vrst  rst_n 0 pwl(0 0 1u 0 {1u+tedge} {vccd})
+vclk  clk   0 pwl(0 0 {twrite} 0 {twrite+tedge} {vccd} {twrite+tclk/2} {vccd} {twrite+tclk/2+tedge} 0
++                 {twrite+tclk} 0 {twrite+tclk+tedge} {vccd} {twrite+1.5*tclk} {vccd} {twrite+1.5*tclk+tedge} 0
++                 {twrite+2*tclk} 0 {twrite+2*tclk+tedge} {vccd} {twrite+2.5*tclk} {vccd} {twrite+2.5*tclk+tedge} 0)
+vwr   write 0 pwl(0 0 {twrite+tclk/2} 0 {twrite+tclk/2+tedge} {vccd} {twrite+1.5*tclk} {vccd} {twrite+1.5*tclk+tedge} 0)
+vc3   code3 0 {vccd*floor(code/8)}
+vc2   code2 0 {vccd*(floor(code/4)-2*floor(code/8))}
+vc1   code1 0 {vccd*(floor(code/2)-2*floor(code/4))}
+vc0   code0 0 {vccd*(code-2*floor(code/2))}
+
+abus  [clk rst_n write code3 code2 code1 code0] [dclk drst_n dwrite dcode3 dcode2 dcode1 dcode0] core_in
+.model core_in  adc_bridge in_low={0.3*vccd} in_high={0.7*vccd} rise_delay=1n fall_delay=1n
+areg  [dclk drst_n dwrite dcode3 dcode2 dcode1 dcode0] [dtrim3 dtrim2 dtrim1 dtrim0] trim_reg
+.model trim_reg d_cosim simulation="ivlng" sim_args=["trim_cosim.vvp"]
+aout  [dtrim3 dtrim2 dtrim1 dtrim0] [t3 t2 t1 t0] core_out
+.model core_out dac_bridge out_low=0 out_high={vccd} t_rise=1n t_fall=1n
+
 rt3   t3 trim3 1k
 rt2   t2 trim2 1k
 rt1   t1 trim1 1k
@@ -40,8 +58,8 @@ xsamp out cs samp vdds 0 sampler
 
 .control
 set filetype=binary
-save v(out)
+save v(out) v(t3) v(t2) v(t1) v(t0)
 tran 20n 400u 0 100n uic
-write ch_startup.raw v(out)
+write ch_startup.raw v(out) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

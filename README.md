@@ -76,6 +76,8 @@ The benches printed the figures in the following table. logic_tb takes about 2 s
 
 The planted fault tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and logic_tb then reports 6 failures.
 
+In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The bench fails unless the pins carry code 5 before the write and the process's code at the end. At tt the channel settled 39.613 us after the ramp with the register, against 39.312 us with the process's code on static pins (`signoff sim` of ch_startup at tt).
+
 ## 5 Results
 
 Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
