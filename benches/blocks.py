@@ -1,0 +1,410 @@
+# ----------------------------------------------------------------
+# benches/blocks.py  block simulations that feed the model
+# ----------------------------------------------------------------
+"""Every passive, port, gain and noise density of the model is simulated
+here at the bench's corner, from the device lines of the cell files
+themselves, so that an edit to a cell moves the model."""
+import re
+from pathlib import Path
+
+import numpy as np
+
+import trim
+from meas import raw
+from model import ModelError
+from model.channel import Buffer, Channel, Section
+from model.cmult import Multiplier
+from model.grid import Sweep
+from model.vcii import Conveyor
+
+CELLS = trim.ROOT / "cells"
+SWEEP = "dec 40 10 100meg"
+VCM = 1.7
+R_SOURCE = 200.0
+R_STEP = 0.05
+
+# passive groups: cell file, subcircuit, instances, terminals a and b
+PASSIVES = {
+    "c1":    ("cmult.sp",   "cmult",       r"xc1[a-z]",             "n",     "c"),
+    "rs":    ("cmult.sp",   "cmult",       r"xrs\d+",               "c",     "yin"),
+    "r2":    ("cmult.sp",   "cmult",       r"xr2_\d+",              "z",     "yout"),
+    "r3":    ("cmult.sp",   "cmult",       r"xr3_\d+|xt\d_\d+|xsw\d", "nn",  "vcm"),
+    "cn":    ("cmult.sp",   "cmult",       r"xcn|xrcn",             "nn",    "vcm"),
+    "damp":  ("cmult.sp",   "cmult",       r"xrd1|xcd1",            "n",     "vcm"),
+    "rf1a":  ("ormcap.sp",  "ormcap_core", r"xrf1_[12]",            "in",    "rf1_2"),
+    "rf1b":  ("ormcap.sp",  "ormcap_core", r"xrf1_[34]",            "rf1_2", "n1"),
+    "cm1":   ("ormcap.sp",  "ormcap_core", r"xcf1[a-z]",            "rf1_2", "vssa"),
+    "cw1":   ("ormcap.sp",  "ormcap_core", r"cw_n1",                "n1",    "vssa"),
+    "rf2a":  ("ormcap.sp",  "ormcap_core", r"xrf2_[12]",            "b1",    "rf2_2"),
+    "rf2b":  ("ormcap.sp",  "ormcap_core", r"xrf2_[34]",            "rf2_2", "n2"),
+    "cm2":   ("ormcap.sp",  "ormcap_core", r"xcf2[a-z]",            "rf2_2", "vssa"),
+    "cw2":   ("ormcap.sp",  "ormcap_core", r"cw_n2",                "n2",    "vssa"),
+    "cs":    ("sampler.sp", "sampler",     r"xcs\d+",               "cs",    "vssa"),
+}
+RESISTORS = ("rs", "r2", "r3", "rf1a", "rf1b", "rf2a", "rf2b")
+CAPACITORS = ("c1", "cm1", "cw1", "cm2", "cw2", "cs")
+SERIES = ("cn", "damp")
+ANALYSIS_HZ = 100e3
+
+GLOBAL = {"0", "vdda", "vcm"}
+
+
+# ================================================================
+# Cell files
+# ================================================================
+
+def body(file, subckt):
+    """Device lines of one subcircuit, continuations joined and comments dropped."""
+    text = (CELLS / file).read_text()
+    lines, inside, header = [], False, False
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if re.match(rf"(?i)^\.subckt\s+{subckt}\s", line):
+            inside = header = True
+            continue
+        if not inside:
+            continue
+        if header and line.startswith("+"):
+            continue
+        header = False
+        if re.match(r"(?i)^\.ends", line):
+            return lines
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise trim.RunError(f"{file}: continuation before any line in {subckt}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    raise trim.RunError(f"{file}: no subcircuit {subckt}")
+
+
+def ports(file, subckt):
+    for line in (CELLS / file).read_text().splitlines():
+        match = re.match(rf"(?i)^\.subckt\s+{subckt}\s+(.*)$", line)
+        if match:
+            return match.group(1).split()
+    raise trim.RunError(f"{file}: no subcircuit {subckt}")
+
+
+def node_slots(tokens):
+    """Indices of the node tokens of one device line."""
+    kind = tokens[0][0].lower()
+    if kind in "crlvi":
+        return [1, 2]
+    if kind == "x":
+        last = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+        return list(range(1, last - 1))
+    raise trim.RunError(f"device line of unknown kind: {' '.join(tokens)}")
+
+
+def place(lines, prefix, nodes):
+    """Copy device lines with their names prefixed; nodes are mapped, or prefixed when local."""
+    placed = []
+    for line in lines:
+        tokens = line.split()
+        tokens[0] = f"{tokens[0][0]}{prefix}_{tokens[0][1:]}"
+        for slot in node_slots(tokens):
+            node = tokens[slot].lower()
+            tokens[slot] = nodes.get(node, node if node in GLOBAL else f"{prefix}_{node}")
+        placed.append(" ".join(tokens))
+    return placed
+
+
+def pick(file, subckt, pattern):
+    found = [line for line in body(file, subckt) if re.fullmatch(pattern, line.split()[0], re.I)]
+    if not found:
+        raise trim.RunError(f"{file}: no instance of {pattern} in {subckt}")
+    return found
+
+
+def instance(name, cell_file, cell, nodes):
+    order = ports(cell_file, cell)
+    missing = [p for p in order if p not in nodes]
+    if missing:
+        raise trim.RunError(f"{name}: no node for {', '.join(missing)} of {cell}")
+    return " ".join([name, *(nodes[p] for p in order), cell])
+
+
+def plots(path, count):
+    found = raw.read(path)
+    if len(found) != count:
+        raise trim.RunError(f"{path.name} holds {len(found)} plots, {count} expected")
+    return found
+
+
+# ================================================================
+# Passives at the corner
+# ================================================================
+
+def passives(work, head, code, vccd):
+    deck = [f"* model passives\n{head}", "vdd vdda 0 {vdd}", f"vvcm vcm 0 {VCM}"]
+    for bit, level in trim.bits(code, vccd).items():
+        deck.append(f"v{bit} trim{bit[1]} 0 {level}")
+    for group, (file, subckt, pattern, a, b) in PASSIVES.items():
+        nodes = {a: f"a_{group}", b: f"b_{group}", "vssa": "0", "vcm": f"b_{group}" if b == "vcm" else "vcm"}
+        nodes.update({f"trim{i}": f"trim{i}" for i in range(4)})
+        if b == "vssa":
+            nodes["vssa"] = f"b_{group}"
+        deck += place(pick(file, subckt, pattern), group, nodes)
+        deck.append(f"va_{group} a_{group} 0 dc {VCM + R_STEP / 2} ac 1")
+        deck.append(f"vb_{group} b_{group} 0 dc {VCM - R_STEP / 2}")
+    currents = " ".join(f"i(vb_{group})" for group in PASSIVES)
+    deck += [".control", "set filetype=binary", "op", f"write passives_op.raw {currents}",
+             f"ac lin 1 {ANALYSIS_HZ} {ANALYSIS_HZ}", f"write passives_ac.raw {currents}", ".endc", ".end", ""]
+    for name in ("passives_op.raw", "passives_ac.raw"):
+        (work / name).unlink(missing_ok=True)
+    trim.run(work, "passives", "\n".join(deck))
+
+    op = plots(work / "passives_op.raw", 1)[0]
+    ac = plots(work / "passives_ac.raw", 1)[0]
+    omega = 2 * np.pi * ANALYSIS_HZ
+    values = {}
+    for group in RESISTORS:
+        values[group] = R_STEP / op[f"i(vb_{group})"].real[0]
+    for group in CAPACITORS:
+        values[group] = ac[f"i(vb_{group})"][0].imag / omega
+    for group in SERIES:
+        impedance = 1 / ac[f"i(vb_{group})"][0]
+        values[f"r_{group}"] = impedance.real
+        values[f"c_{group}"] = -1 / (omega * impedance.imag)
+    for name, number in values.items():
+        if not np.isfinite(number) or number <= 0:
+            raise trim.RunError(f"passive {name} reads {number}, not a positive value")
+    return values
+
+
+# ================================================================
+# Layout capacitance of the drawn multiplier
+# ================================================================
+
+def layout_caps(netlist):
+    """Capacitance at n and N of the extracted cmult, split into what lies across C1 or CN and the rest."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
+    if not match:
+        raise trim.RunError(f"{netlist} holds no cmult subcircuit")
+    totals = {"c1": 0.0, "n": 0.0, "cn": 0.0, "nn": 0.0}
+    for line in match.group(0).splitlines():
+        tokens = line.split()
+        if len(tokens) < 4 or not tokens[0].lower().startswith("c"):
+            continue
+        a, b = tokens[1].lower(), tokens[2].lower()
+        try:
+            farads = float(tokens[3])
+        except ValueError:
+            raise trim.RunError(f"extracted capacitor line not read: {line.strip()}")
+        for node, across, key in (("n", "c", "c1"), ("nn", "cnz", "cn")):
+            if node in (a, b):
+                other = b if a == node else a
+                totals[key if other == across else node] += farads
+    return totals
+
+
+# ================================================================
+# Conveyor ports, noise and the buffers, biased by the bias tree
+# ================================================================
+
+def _multiplier_probed(code, vccd):
+    """cmult with zero-volt probes at the conveyors' Y, X and Z pins, loaded at n by the first RF."""
+    lines = []
+    core_p, core_m = ports("vcii_p.sp", "vcii_p_core"), ports("vcii_m.sp", "vcii_m_core")
+    probes = {"xin": (core_p, {"y": "pyin", "x": "pnn", "z": "pz"}),
+              "xout": (core_m, {"y": "pyout", "x": "pnx"})}
+    for line in body("cmult.sp", "cmult"):
+        tokens = line.split()
+        name = tokens[0].lower()
+        if name in probes:
+            order, swaps = probes.pop(name)
+            for port, node in swaps.items():
+                tokens[1 + order.index(port)] = node
+        lines.append(" ".join(tokens))
+    if probes:
+        raise trim.RunError(f"cmult.sp: no instance {', '.join(probes)}")
+    # currents into Y, into X and out of Z
+    lines += ["viyin yin pyin 0", "vixin nn pnn 0", "vizin pz z 0", "viyout yout pyout 0", "vixout nx pnx 0"]
+
+    pins = {"n": "m_n", "nx": "m_n", "yin": "m_yin", "ys_in": "m_yin", "z": "m_z", "zs_in": "m_z",
+            "yout": "m_yout", "ys_out": "m_yout", "zo": "m_zo", "zs_out": "m_zo",
+            "ib_in": "ib_in", "ib_out": "ib_out", "vssa": "0"}
+    pins.update({f"trim{i}": f"trim{i}" for i in range(4)})
+    deck = place(lines, "m", pins)
+    deck += place(pick("ormcap.sp", "ormcap_core", r"xrf1_\d|xcf1[a-z]|cw_n1"), "f",
+                  {"in": "m_ld", "n1": "m_n", "vssa": "0"})
+    deck += [f"vld m_ld 0 dc {VCM} ac 0",
+             "iinn 0 m_nn dc 0 ac 0", "iinz 0 m_z dc 0 ac 0"]
+    for bit, level in trim.bits(code, vccd).items():
+        deck.append(f"v{bit} trim{bit[1]} 0 {level}")
+    return deck
+
+
+def _quiet_conveyors():
+    """Each conveyor with Y open and X held at vcm, its X current read as a voltage (1 V/A)."""
+    deck = [instance("xqin", "vcii_p.sp", "vcii_p_core",
+                     {"y": "qyin", "ys": "qyin", "x": "qxin", "z": "qz", "zs": "qz",
+                      "vcm": "vcm", "ib": "ib_inq", "vdda": "vdda", "vssa": "0"}),
+            f"vqx qxin 0 {VCM}", "hqx qix 0 vqx 1", "rqix qix 0 1meg"]
+    deck += place(pick("cmult.sp", "cmult", r"xr2_\d+"), "q", {"z": "qz", "yout": "vcm", "vssa": "0"})
+    deck += [instance("xqout", "vcii_m.sp", "vcii_m_core",
+                      {"y": "qyout", "ys": "qyout", "x": "qxout", "z": "qzo", "zs": "qzo",
+                       "vcm": "vcm", "ib": "ib_outq", "vdda": "vdda", "vssa": "0"}),
+             f"vqxo qxout 0 {VCM}", "hqxo qixo 0 vqxo 1", "rqixo qixo 0 1meg"]
+    return deck
+
+
+def _buffers():
+    """ota_buf into the second RF, adc_drv into the sampler, as in the channel."""
+    deck = [f"vob ob_in 0 dc {VCM} ac 0", "xob ob_in ob_out ib_buf vdda 0 ota_buf"]
+    deck += place(pick("ormcap.sp", "ormcap_core", r"xrf2_\d|xcf2[a-z]|cw_b1"), "g",
+                  {"b1": "ob_out", "n2": "ob_n", "vssa": "0"})
+    # the multiplier at n2 stands as its nominal 80 pF, as in ota_noise
+    deck += ["cob ob_n vcm 80p",
+             f"vdr dr_in 0 dc {VCM} ac 0", "xdr dr_in dr_out ib_drv vdda 0 adc_drv"]
+    deck += place(pick("ormcap.sp", "ormcap_core", r"cw_out"), "h", {"out": "dr_out", "vssa": "0"})
+    deck += ["vsm smsrc 0 {vdd}", "rsm smsrc dr_samp 50", "xsm dr_out dr_cs dr_samp vdda 0 sampler"]
+    return deck
+
+
+PORT_RUNS = ("vld", "iinn", "iinz")
+PORT_VECTORS = ("v(m_n) v(m_yin) v(m_nn) v(m_z) v(m_yout) i(vm_iyin) i(vm_ixin) i(vm_izin) "
+                "i(vm_iyout) i(vm_ixout)")
+NOISE_RUNS = (("ix_in", "v(qix)"), ("vy_in", "v(qyin)"), ("vz_in", "v(qz)"),
+              ("ix_out", "v(qixo)"), ("vy_out", "v(qyout)"), ("vz_out", "v(qzo)"), ("ota", "v(ob_out)"))
+
+
+def blocks(work, head, netlist, code, vccd):
+    deck = [f"* model blocks\n{head}\n.include {netlist}",
+            "vdd vdda 0 {vdd}", f"vvcm vcmsrc 0 {VCM}", "rvcm vcmsrc vcm 10", "iref vdda iref 10u",
+            "xbias iref ib_buf ib_drv ib_in ib_out ib_inq ib_outq vdda 0 bias_tree",
+            "vnz nzin 0 dc 0 ac 1", "rnz nzin 0 1k"]
+    deck += _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers()
+
+    control = [".control", "set filetype=binary", "set appendwrite"]
+    for source in PORT_RUNS:
+        control += [f"alter {source} acmag=1", f"ac {SWEEP}", f"write ports.raw {PORT_VECTORS}",
+                    f"alter {source} acmag=0"]
+    control += ["alter vob acmag=1", f"ac {SWEEP}", "write buffers.raw v(ob_out) i(vob)", "alter vob acmag=0",
+                "alter vdr acmag=1", f"ac {SWEEP}", "write buffers.raw v(dr_out) v(dr_cs) i(vdr)",
+                "alter vdr acmag=0"]
+    for _, output in NOISE_RUNS:
+        control += [f"noise {output} vnz {SWEEP}", "setplot previous", "write noise.raw onoise_spectrum"]
+    # the sampler holds for the driver's noise: a fully-on switch reads negative noise
+    control += ["alter vsm dc=0", f"noise v(dr_out) vnz {SWEEP}", "setplot previous",
+                "write noise.raw onoise_spectrum"]
+    control += [".endc", ".end", ""]
+    for name in ("ports.raw", "buffers.raw", "noise.raw"):
+        (work / name).unlink(missing_ok=True)
+    trim.run(work, "blocks", "\n".join(deck + control))
+
+    return (plots(work / "ports.raw", len(PORT_RUNS)), plots(work / "buffers.raw", 2),
+            plots(work / "noise.raw", len(NOISE_RUNS) + 1))
+
+
+# ================================================================
+# From simulations to model parameters
+# ================================================================
+
+def _solve(first, second):
+    """Per frequency, (p, q) from first = (u1, v1, w1), second = (u2, v2, w2) with w = p u - q v."""
+    u1, v1, w1 = first
+    u2, v2, w2 = second
+    det = -u1 * v2 + u2 * v1
+    if np.any(np.abs(det) < 1e-30):
+        raise trim.RunError("port equations are singular at some frequency")
+    p = (-w1 * v2 + w2 * v1) / det
+    q = (u1 * w2 - u2 * w1) / det
+    return p, q
+
+
+def _band(freq, low, high):
+    inside = (freq >= low) & (freq <= high)
+    if not inside.any():
+        raise trim.RunError(f"sweep holds no point from {low} to {high} Hz")
+    return inside
+
+
+def conveyors(port_plots, noise_plots):
+    freq = port_plots[0].scale.real
+    for plot in port_plots + noise_plots:
+        if len(plot.scale) != len(freq) or not np.allclose(plot.scale.real, freq):
+            raise trim.RunError("block sweeps differ in frequency")
+    signal, at_nn, at_z = port_plots
+    get = lambda plot, key: plot[key]  # noqa: E731
+
+    # xin: I_X = beta I_Y + Y_X V_N into X, from the signal and from a current at N
+    beta_in, y_x_in = _solve(*[(get(p, "i(vm_iyin)"), get(p, "v(m_nn)"), get(p, "i(vm_ixin)")) for p in (signal, at_nn)])
+    # xin: V_Z = alpha V_N - R_Z I_Z, from the signal and from a current at Z
+    alpha_in, z_z_in = _solve(*[(get(p, "v(m_nn)"), get(p, "i(vm_izin)"), get(p, "v(m_z)")) for p in (signal, at_z)])
+    # xout is a VCII-: X sources what enters Y, so its beta is taken with
+    # the sign turned. The second run drives Z, because a current at n
+    # excites the loop exactly as the signal through RF does.
+    beta_out, y_x_out = _solve(*[(-get(p, "i(vm_iyout)"), get(p, "v(m_n)"), get(p, "i(vm_ixout)")) for p in (signal, at_z)])
+    y_x_in, y_x_out = -y_x_in, -y_x_out
+    z_y_in = get(signal, "v(m_yin)") / get(signal, "i(vm_iyin)")
+    z_y_out = get(signal, "v(m_yout)") / get(signal, "i(vm_iyout)")
+
+    low = _band(freq, 100, 10e3)
+    high = _band(freq, 100e3, 1e6)
+    omega = 2 * np.pi * freq
+
+    noise = {key: plot["onoise_spectrum"].real for (key, _), plot in zip(NOISE_RUNS, noise_plots)}
+
+    def conveyor(name, beta, alpha, y_x, z_y, z_z, v_y, i_x, v_z):
+        return Conveyor(
+            gains=Sweep(name, freq, beta=beta, alpha=alpha),
+            noise=Sweep(f"{name} noise", freq, v_y=v_y, i_x=i_x, v_z=v_z),
+            r_x=1 / np.mean(y_x.real[low]),
+            c_x=float(np.mean(y_x.imag[high] / omega[high])),
+            r_y=float(np.mean(z_y.real[low])),
+            r_z=float(np.mean(z_z.real[low])))
+
+    xin = conveyor("xin", beta_in, alpha_in, y_x_in, z_y_in, z_z_in,
+                   noise["vy_in"], noise["ix_in"], noise["vz_in"])
+    # Z of xout is not used in the multiplier: its gain is not measured
+    xout = conveyor("xout", beta_out, np.ones_like(beta_out), y_x_out, z_y_out, np.zeros_like(z_y_out),
+                    noise["vy_out"], noise["ix_out"], noise["vz_out"])
+    return xin, xout, freq
+
+
+def buffers(buffer_plots, noise_plots, freq):
+    ota, drv = buffer_plots
+    for plot in (ota, drv):
+        if len(plot.scale) != len(freq) or not np.allclose(plot.scale.real, freq):
+            raise trim.RunError("buffer sweeps differ in frequency from the ports")
+    # a 1 V source drives each input, so its current gives the input admittance
+    ota_buffer = Buffer(Sweep("ota_buf", freq, gain=ota["v(ob_out)"], y_in=-ota["i(vob)"],
+                              noise=noise_plots[len(NOISE_RUNS) - 1]["onoise_spectrum"].real))
+    drv_buffer = Buffer(Sweep("adc_drv", freq, gain=drv["v(dr_out)"], y_in=-drv["i(vdr)"],
+                              noise=noise_plots[len(NOISE_RUNS)]["onoise_spectrum"].real))
+    sampler = Sweep("sampler", freq, h=drv["v(dr_cs)"] / drv["v(dr_out)"])
+    return ota_buffer, drv_buffer, sampler
+
+
+def channel(work, head, netlist, code, vccd, temp):
+    """The model's channel at this corner and code, and the figures it was built from."""
+    values = passives(work, head, code, vccd)
+    layout = layout_caps(netlist)
+    port_plots, buffer_plots, noise_plots = blocks(work, head, netlist, code, vccd)
+    xin, xout, freq = conveyors(port_plots, noise_plots[:len(NOISE_RUNS)])
+    ota, drv, sampler = buffers(buffer_plots, noise_plots, freq)
+
+    def section(index, wire):
+        mult = Multiplier(c1=values["c1"] + layout["c1"], rs=values["rs"], r2=values["r2"], r3=values["r3"],
+                          cn=values["c_cn"] + layout["cn"], r_cn=values["r_cn"], c_nn=layout["nn"],
+                          xin=xin, xout=xout)
+        return Section(r_a=values[f"rf{index}a"], r_b=values[f"rf{index}b"], c_mid=values[f"cm{index}"],
+                       multiplier=mult, r_damp=values["r_damp"], c_damp=values["c_damp"],
+                       c_node=values[wire] + layout["n"])
+
+    try:
+        built = Channel(r_source=R_SOURCE, first=section(1, "cw1"), second=section(2, "cw2"),
+                        ota=ota, drv=drv, sampler=sampler, c_sample=values["cs"], temp_k=temp + 273.15)
+    except ModelError as error:
+        raise trim.RunError(f"model parameters: {error}")
+    summary = dict(values)
+    summary.update({f"layout_{key}": number for key, number in layout.items()})
+    for name, conv in (("xin", xin), ("xout", xout)):
+        summary.update({f"{name}_r_x": conv.r_x, f"{name}_c_x": conv.c_x,
+                        f"{name}_r_y": conv.r_y, f"{name}_r_z": conv.r_z})
+    return built, freq, summary
