@@ -6,7 +6,7 @@ CONFIG  := signoff/ormcap.toml
 CELL    := signoff/cmult.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout channel signoff design crossings pending lock clean
+.PHONY: setup test layout channel signoff design crossings records pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -63,6 +63,17 @@ design: setup layout
 crossings: setup layout
 	@mkdir -p build
 	python3 benches/crossings.py build/crossings.md 4
+
+# ---- long model records, outside CI ------------------------------
+# The model bench runs once at typical, and the records reuse the model
+# that it built in its run folder. The drawn multiplier must exist.
+RECORDS := build/model_records
+
+records: setup
+	@test -s $(LAYOUT_DIR)/cmult.gds || { echo "records: $(LAYOUT_DIR)/cmult.gds is missing, run make layout"; exit 1; }
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS)
+	python3 benches/model_records.py $(RECORDS)/spec/model/tt build/model_records.md
 
 pending:
 	@cat signoff/pending

@@ -56,14 +56,20 @@ def sampled(built, freq, tones, count, rng):
     return record.quantise(volts)
 
 
+def cycles(base, count):
+    """Cycles in a record of count samples for about the tone of base cycles in COUNT, odd so that they stay coherent."""
+    return base * count // COUNT | 1
+
+
 def records(built, freq, count=COUNT, seed=SEED):
     rng = np.random.default_rng(seed)
     figures = {}
-    full = sampled(built, freq, [(tone_hz(TONE_CYCLES, count), FULL_SCALE)], count, rng)
-    figures["snr_db"] = record.snr_db(full, TONE_CYCLES)
+    tone_cycles = cycles(TONE_CYCLES, count)
+    full = sampled(built, freq, [(tone_hz(tone_cycles, count), FULL_SCALE)], count, rng)
+    figures["snr_db"] = record.snr_db(full, tone_cycles)
 
     for name, multiple in ALIAS_TONES.items():
-        hz = multiple * record.RATE + tone_hz(ALIAS_CYCLES, count)
+        hz = multiple * record.RATE + tone_hz(cycles(ALIAS_CYCLES, count), count)
         landed = sampled(built, freq, [(hz, ALIAS_AMPLITUDE)], count, rng)
         where = record.alias_bin(hz, count)
         figures[name] = 20 * np.log10(record.spectrum(landed)[where] / FULL_SCALE)

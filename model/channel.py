@@ -27,9 +27,10 @@ class Section:
     c_node: float
 
     def __post_init__(self):
-        for name in ("r_a", "r_b", "c_mid", "r_damp", "c_damp"):
+        for name in ("r_a", "r_b"):
             setattr(self, name, value(name, getattr(self, name)))
-        self.c_node = value("c_node", self.c_node, positive=False)
+        for name in ("c_mid", "r_damp", "c_damp", "c_node"):
+            setattr(self, name, value(name, getattr(self, name), positive=False))
 
 
 @dataclass
@@ -62,7 +63,7 @@ class Channel:
         self.sampler.at("h", self.sampler.freq[:1])
 
 
-def _section(section, freq, y_load, r_drive):
+def section_gains(section, freq, y_load, r_drive):
     """Transfers of one section from its nodal equations at the midpoint m and at n.
 
     Returns the gain from the driving voltage to n, the impedance at n
@@ -71,7 +72,7 @@ def _section(section, freq, y_load, r_drive):
     z_a = r_drive + section.r_a
     z_b = section.r_b
     y_n = (admittance(section.multiplier, freq) + y_load + s * section.c_node
-           + 1 / (section.r_damp + 1 / (s * section.c_damp)))
+           + s * section.c_damp / (1 + s * section.c_damp * section.r_damp))
     g_mm = 1 / z_a + 1 / z_b + s * section.c_mid
     g_nn = 1 / z_b + y_n
     det = g_mm * g_nn - 1 / z_b ** 2
@@ -87,8 +88,8 @@ def _section_noise(section, freq, y_load, r_drive, temp_k):
     """Density (V^2/Hz) at n from the section's own sources, and its drive gain."""
     s = 2j * np.pi * freq
     thermal = 4 * BOLTZMANN * temp_k
-    drive, z_n, series_b = _section(section, freq, y_load, r_drive)
-    damping = thermal * section.r_damp / np.abs(section.r_damp + 1 / (s * section.c_damp)) ** 2
+    drive, z_n, series_b = section_gains(section, freq, y_load, r_drive)
+    damping = thermal * section.r_damp * np.abs(s * section.c_damp / (1 + s * section.c_damp * section.r_damp)) ** 2
     current = noise_current(section.multiplier, freq, temp_k) + damping
     density = (thermal * (r_drive + section.r_a) * np.abs(drive) ** 2
                + thermal * section.r_b * np.abs(series_b) ** 2
@@ -99,8 +100,8 @@ def _section_noise(section, freq, y_load, r_drive, temp_k):
 def response(channel, freq):
     """Gains from the source to out and to the sampling capacitor."""
     freq = np.asarray(freq, dtype=float)
-    first, _, _ = _section(channel.first, freq, channel.ota.sweep.at("y_in", freq), channel.r_source)
-    second, _, _ = _section(channel.second, freq, channel.drv.sweep.at("y_in", freq), 0.0)
+    first, _, _ = section_gains(channel.first, freq, channel.ota.sweep.at("y_in", freq), channel.r_source)
+    second, _, _ = section_gains(channel.second, freq, channel.drv.sweep.at("y_in", freq), 0.0)
     out = first * channel.ota.sweep.at("gain", freq) * second * channel.drv.sweep.at("gain", freq)
     return out, out * channel.sampler.at("h", freq)
 

@@ -29,9 +29,15 @@ class Multiplier:
     xout: Conveyor
 
     def __post_init__(self):
-        for name in ("c1", "rs", "r2", "r3", "cn", "r_cn"):
+        for name in ("c1", "r2", "r3"):
             setattr(self, name, value(name, getattr(self, name)))
-        self.c_nn = value("c_nn", self.c_nn, positive=False)
+        for name in ("rs", "cn", "r_cn", "c_nn"):
+            setattr(self, name, value(name, getattr(self, name), positive=False))
+
+
+def _lead(mult, s):
+    """Admittance of CN in series with its lead resistor."""
+    return s * mult.cn / (1 + s * mult.cn * mult.r_cn)
 
 
 def impedances(mult, freq):
@@ -40,7 +46,7 @@ def impedances(mult, freq):
     xin, xout = ports(mult.xin, freq), ports(mult.xout, freq)
     z1 = mult.rs + xin.z_y + 1 / (s * mult.c1)
     z2 = mult.r2 + xin.z_z + xout.z_y
-    z3 = 1 / (1 / mult.r3 + 1 / (mult.r_cn + 1 / (s * mult.cn)) + s * mult.c_nn + xin.y_x)
+    z3 = 1 / (1 / mult.r3 + _lead(mult, s) + s * mult.c_nn + xin.y_x)
     k = xout.beta * xin.alpha * xin.beta * z3 / z2
     return z1, z2, z3, k, xin, xout
 
@@ -66,8 +72,7 @@ def noise_current(mult, freq, temp_k):
     thermal = 4 * BOLTZMANN * temp_k
 
     series_z1 = np.abs(xin.v_y) ** 2 + thermal * mult.rs
-    at_nn = (np.abs(xin.i_x) ** 2 + thermal / mult.r3
-                 + thermal * mult.r_cn / np.abs(mult.r_cn + 1 / (s * mult.cn)) ** 2)
+    at_nn = np.abs(xin.i_x) ** 2 + thermal / mult.r3 + thermal * mult.r_cn * np.abs(_lead(mult, s)) ** 2
     series_z2 = np.abs(xin.v_z) ** 2 + thermal * mult.r2 + np.abs(xout.v_y) ** 2
 
     return (series_z1 * np.abs((1 + k) / z1) ** 2

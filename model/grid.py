@@ -6,14 +6,16 @@ import numpy as np
 from . import ModelError
 
 
-def value(name, number, positive=True):
-    """A finite scalar, positive unless told otherwise."""
+def value(name, number, positive=True, infinite=False):
+    """A finite scalar, positive unless told otherwise; +inf only where infinite is allowed (an open port)."""
     if number is None:
         raise ModelError(f"{name} is missing")
     try:
         number = float(number)
     except (TypeError, ValueError):
         raise ModelError(f"{name} is not a number: {number!r}")
+    if infinite and number == np.inf:
+        return number
     if not np.isfinite(number) or (positive and number <= 0):
         raise ModelError(f"{name} = {number} is not a finite positive value")
     return number

@@ -32,7 +32,7 @@ class Conveyor:
             self.gains.at(key, self.gains.freq[:1])
         for key in ("v_y", "i_x", "v_z"):
             self.noise.at(key, self.noise.freq[:1])
-        self.r_x = value("R_X", self.r_x, positive=False)
+        self.r_x = value("R_X", self.r_x, positive=False, infinite=True)
         if self.r_x == 0:
             raise ModelError("R_X is zero")
         self.c_x = value("C_X", self.c_x, positive=False)
