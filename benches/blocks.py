@@ -143,10 +143,8 @@ def passives(work, head, code, vccd):
     for bit, level in trim.bits(code, vccd).items():
         deck.append(f"v{bit} trim{bit[1]} 0 {level}")
     for group, (file, subckt, pattern, a, b) in PASSIVES.items():
-        nodes = {a: f"a_{group}", b: f"b_{group}", "vssa": "0", "vcm": f"b_{group}" if b == "vcm" else "vcm"}
+        nodes = {"vssa": "0", "vcm": "vcm", a: f"a_{group}", b: f"b_{group}"}
         nodes.update({f"trim{i}": f"trim{i}" for i in range(4)})
-        if b == "vssa":
-            nodes["vssa"] = f"b_{group}"
         deck += place(pick(file, subckt, pattern), group, nodes)
         deck.append(f"va_{group} a_{group} 0 dc {VCM + R_STEP / 2} ac 1")
         deck.append(f"vb_{group} b_{group} 0 dc {VCM - R_STEP / 2}")
@@ -330,19 +328,21 @@ def conveyors(port_plots, noise_plots):
         if len(plot.scale) != len(freq) or not np.allclose(plot.scale.real, freq):
             raise trim.RunError("block sweeps differ in frequency")
     signal, at_nn, at_z = port_plots
-    get = lambda plot, key: plot[key]  # noqa: E731
+
+    def runs(first, second, *keys):
+        return [tuple(-plot[key[1:]] if key.startswith("-") else plot[key] for key in keys) for plot in (first, second)]
 
     # xin: I_X = beta I_Y + Y_X V_N into X, from the signal and from a current at N
-    beta_in, y_x_in = _solve(*[(get(p, "i(vm_iyin)"), get(p, "v(m_nn)"), get(p, "i(vm_ixin)")) for p in (signal, at_nn)])
+    beta_in, y_x_in = _solve(*runs(signal, at_nn, "i(vm_iyin)", "v(m_nn)", "i(vm_ixin)"))
     # xin: V_Z = alpha V_N - R_Z I_Z, from the signal and from a current at Z
-    alpha_in, z_z_in = _solve(*[(get(p, "v(m_nn)"), get(p, "i(vm_izin)"), get(p, "v(m_z)")) for p in (signal, at_z)])
+    alpha_in, z_z_in = _solve(*runs(signal, at_z, "v(m_nn)", "i(vm_izin)", "v(m_z)"))
     # xout is a VCII-: X sources what enters Y, so its beta is taken with
     # the sign turned. The second run drives Z, because a current at n
     # excites the loop exactly as the signal through RF does.
-    beta_out, y_x_out = _solve(*[(-get(p, "i(vm_iyout)"), get(p, "v(m_n)"), get(p, "i(vm_ixout)")) for p in (signal, at_z)])
+    beta_out, y_x_out = _solve(*runs(signal, at_z, "-i(vm_iyout)", "v(m_n)", "i(vm_ixout)"))
     y_x_in, y_x_out = -y_x_in, -y_x_out
-    z_y_in = get(signal, "v(m_yin)") / get(signal, "i(vm_iyin)")
-    z_y_out = get(signal, "v(m_yout)") / get(signal, "i(vm_iyout)")
+    z_y_in = signal["v(m_yin)"] / signal["i(vm_iyin)"]
+    z_y_out = signal["v(m_yout)"] / signal["i(vm_iyout)"]
 
     low = _band(freq, 100, 10e3)
     high = _band(freq, 100e3, 1e6)

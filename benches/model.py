@@ -122,5 +122,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trim.RunError, raw.RawError, response.MeasureError, ModelError) as failure:
+    except (trim.RunError, raw.RawError, response.MeasureError, ModelError, OSError) as failure:
         sys.exit(f"model: {failure}")
