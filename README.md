@@ -94,7 +94,43 @@ The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
 The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
 
-## 5 Usage
+## 5 Model
+
+The model in model/ is the channel written as its equations, in Python with numpy. Each multiplier is the non-ideal admittance of the thesis "Realisation of simulated immittances using modern active building blocks" (section 4.3), with the three gains and the port parasitics:
+
+    Y(s) = sC1/(1 + sC1(Rs + R_Y,in)) (1 + beta_out alpha_in beta_in Z3/Z2) + 1/R_X,out + sC_X,out
+    Z3 = R3 || (R_CN + 1/sCN) || C_N || (1/R_X,in + sC_X,in)^-1        Z2 = R2 + R_Z,in + R_Y,out
+
+C_N is the capacitance that the layout adds at N. Here beta is a conveyor's current gain from Y to X and alpha its voltage gain from X to Z, both functions of frequency and each taken with the conveyor's own polarity, so both are near +1. Note that benches/vcii_ports.sp prints the current gain under the name alpha. The channel adds the 200 Ohm source, each RF as two halves with the 10 pF midpoint capacitor, the damping branch and the capacitance at n that is not synthesised, the input admittance and gain A(f) of ota_buf and adc_drv, and the sampling network. model/vcii.py holds a conveyor's ports, model/cmult.py the admittance and the multiplier's noise, model/channel.py the sections, and model/record.py the sampled record.
+
+The model bench (benches/model.py, a command bench) takes every parameter from simulations at its own corner, as listed in the following table. Nothing is typed in from another run, and nothing is kept between runs.
+
+| Parameter | Simulation (benches/blocks.py) |
+|---|---|
+| C1, Rs, R2, R3 at the code, CN and its lead resistor, damping branch | the device lines of cells/cmult.sp, each group alone, .op and .ac at 100 kHz |
+| RF halves, midpoint capacitors, wire loads at n1 and n2, sampling capacitor | the device lines of cells/ormcap.sp and cells/sampler.sp, the same way |
+| Capacitance across C1 and CN and at n and N from the layout | the extracted cmult in $SIGNOFF_NETLIST |
+| beta(f), alpha(f), R_X, C_X, R_Y, R_Z of xin and xout | the multiplier from cells/cmult.sp with zero-volt probes at the conveyors' pins, biased by bias_tree and loaded by RF, three .ac runs (signal through RF, current at N, current at Z) |
+| Noise of each conveyor (V/rtHz at Y, A/rtHz at X, V/rtHz at Z) | each conveyor with Y open and X held at vcm, .noise |
+| A(f), input admittance and output noise of ota_buf and adc_drv, gain of the sampling switch | ota_buf into the second RF, adc_drv into the sampler (tracking for .ac, holding for .noise) |
+
+R_X and R_Y are read from 100 Hz to 10 kHz, C_X from 100 kHz to 1 MHz. Each noise source reaches out by its own transfer: the Y noise of xin and Rs in series with Z1, the X noise of xin, R3 and the CN lead resistor at N, the Z noise of xin, R2 and the Y noise of xout in series with Z2, and the X noise of xout at n, then RF, the buffers and their own noise.
+
+The bench runs the trim search of ch, builds the model at the code found, simulates the transistor channel with the extracted multiplier at that code (.ac and .noise, as ch does), and prints the figures in the following table. It exits non-zero, and prints no figure, when a simulation fails or a parameter can't be read.
+
+| Figure | Meaning |
+|---|---|
+| code | trim code of the search at 27 C and 3.3 V |
+| f3db_err_pct | magnitude of the difference between the model's and the transistors' -3 dB corners at that code, in percent of the transistors' |
+| f3db_khz, f3db_ch_khz | the model's corner and the transistors' corner |
+| vn_uv, vn_ch_uv | output noise from 10 Hz to 100 kHz of the model and of the transistors' .noise |
+| att500k_db, att1m_db, att5m_db | the model's attenuation |
+| snr_db | SNR of a 1 Vpp tone at 1.34 kHz about 1.7 V, 8,192 samples at 1 MS/s, ideal 12-bit quantiser over 1.2 to 2.2 V |
+| alias1m_dbfs, alias5m_dbfs | level at the converter of a 0.5 V tone 10.13 kHz above 1 MHz or 5 MHz, where it folds |
+
+The noise of each record is drawn with a fixed seed from the channel's density on the sampling capacitor, folded from every image up to 100 MHz, the end of the block sweeps, with kT/C of the sampling capacitor added as white noise. It is an estimate from .noise, because ngspice has no periodic noise analysis. The model holds the Y ports as resistors, so above about 500 kHz its attenuation and noise are less certain than in band (notes/model-snr-wideband-noise.md). `make records` runs the bench at typical and then longer records on the model that it built (262,144 samples, and a code-density run of 1,048,576 samples) into build/model_records.md, recorded in notes/model-records.md.
+
+## 6 Usage
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It runs the benches at the five corners of the specification and judges every figure against the locked limits in signoff/ormcap.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
@@ -105,14 +141,15 @@ On a fresh machine with ngspice, the SKY130 PDK and `signoff`, two commands do t
 
 `make signoff` draws the multiplier and runs both sign-off configurations: signoff/cmult.toml judges the drawn cell (DRC, LVS, the ratio on its extracted netlist and its area), and signoff/ormcap.toml the channel at the five corners. `.ci/run` runs the tests and the whole sign-off and prints signoff/pending. `signoff run` simulates only the benches that a row judges. `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick and peaks) at every corner into build/design.txt, and `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml into build/crossings.md. Neither is part of CI.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE subcircuits, one block a file |
 | benches/ | ngspice testbenches and the Python that reads their results |
 | meas/ | measurements: corner, attenuation, phase margin, THD, noise, settling, raw files |
-| tests/ | tests of meas/ (cases in tests/cases/) and planted faults (tests/faults/) |
+| model/ | the model of errors and noise, its parameters from benches/model.py |
+| tests/ | tests of meas/ and model/ (cases in tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawing script of the multiplier, its area estimate and its picture |
 | doc/ | the design review and the layout picture |
