@@ -50,7 +50,7 @@ The multiplier is drawn by layout/cmult.tcl from the PDK's device generators (`m
 
 ## 4 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The model is not built, so no figure comes from it.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. Run M1 is `signoff sim signoff/ormcap.toml model` at each of the five corners on commit cbbe812, three corners at once, each taking 57 to 89 s. Its model figures come from the model (section 5), and the transistors' figures beside them from the whole channel with the extracted multiplier.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst and best value over the five corners.
 
@@ -78,8 +78,23 @@ The rows of the specification and the project's own rows are listed in the follo
 | Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.004 mV | ff_cold | 0.002 mV | S3 |
 | DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S3 |
 | Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S3 |
+| Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 1.00 % | ff_hot | 0.75 % | M1 |
+| Model's -3 dB corner at the transistors' code (own row) | 18 to 22 kHz | 19.29 kHz | ff_hot | 20.43 kHz | M1 |
+| Model SNR, sampled 12-bit record, stretch | at least 70 dB | 64.3 dB (unmet) | ff_hot | 66.6 dB | M1 |
 
-The model's agreement, the model's SNR and the trim register's rows are not measured, because those parts are not built. signoff/pending lists them with every other open item. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
+The trim register's rows are not measured, because the register is not built. signoff/pending lists them with every other open item.
+
+The model bench printed the figures in the following table in run M1. The corners, noise and SNR marked model come from the model, and those marked transistors from the channel with the extracted multiplier at the same code. The SNR and alias levels include an estimate of the sampled noise (section 5).
+
+| Corner | Code | Corner, model | Corner, transistors | Error | Noise, model | Noise, transistors | SNR, model | Alias at 1 MHz | Alias at 5 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 20.59 kHz | 20.41 kHz | 0.92 % | 62.0 uV | 61.2 uV | 65.5 dB | -46.3 dBFS | -66.0 dBFS |
+| ss_cold | 1 | 20.48 kHz | 20.33 kHz | 0.75 % | 51.3 uV | 50.6 uV | 66.6 dB | -47.8 dBFS | -71.0 dBFS |
+| ss_hot | 1 | 19.30 kHz | 19.13 kHz | 0.91 % | 64.3 uV | 63.5 uV | 65.1 dB | -47.9 dBFS | -72.6 dBFS |
+| ff_cold | 10 | 20.43 kHz | 20.26 kHz | 0.84 % | 60.1 uV | 59.1 uV | 66.1 dB | -44.9 dBFS | -59.3 dBFS |
+| ff_hot | 10 | 19.29 kHz | 19.10 kHz | 1.00 % | 74.6 uV | 73.4 uV | 64.3 dB | -44.9 dBFS | -60.3 dBFS |
+
+The model reads its corner 0.75 to 1.00 % above the transistors' at every corner, and its noise 1.3 to 1.7 % above. Above the band it reads several dB more attenuation than the transistors (46.1 against 42.4 dB at 1 MHz and 65.7 against 60.0 dB at 5 MHz at tt), because it holds the Y ports as resistors, so its alias levels are optimistic by as much. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
 
 The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
