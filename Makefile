@@ -6,7 +6,7 @@ CONFIG  := signoff/ormcap.toml
 CELL    := signoff/cmult.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test layout channel logic signoff design crossings plots pending lock clean
+.PHONY: setup test layout channel logic signoff design crossings plots records pending lock clean
 
 # ---- environment --------------------------------------------------
 setup: $(VENV)/.installed
@@ -76,6 +76,17 @@ RUN ?= local
 
 plots: setup
 	python3 doc/plots.py build/signoff/ormcap $(RUN)
+
+# ---- long model records, outside CI ------------------------------
+# The model bench runs once at typical, and the records reuse the model
+# that it built in its run folder. The drawn multiplier must exist.
+RECORDS := build/model_records
+
+records: setup
+	@test -s $(LAYOUT_DIR)/cmult.gds || { echo "records: $(LAYOUT_DIR)/cmult.gds is missing, run make layout"; exit 1; }
+	rm -rf $(RECORDS)
+	signoff sim $(CONFIG) model --corner tt --out $(RECORDS)
+	python3 benches/model_records.py $(RECORDS)/spec/model/tt build/model_records.md
 
 pending:
 	@cat signoff/pending
