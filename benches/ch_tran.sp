@@ -44,10 +44,13 @@ vsamp sampsrc 0 pulse(0 {vdd} 0 2n 2n 496n 1u)
 rsamp sampsrc samp 50
 xsamp out cs samp vdds 0 sampler
 
+* The sampler's edges set the time step. A 100 ns ceiling in the hold
+* phase gave the same gain and 0.03 dB of THD against 20 ns at tt, in
+* three quarters of the points.
 .control
 set filetype=binary
 save v(cs) i(vdd)
-tran 5n 1.1m 0 20n
+tran 5n 1.1m 0 100n
 write ch_tran.raw v(cs) i(vdd)
 .endc
 .end
