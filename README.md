@@ -1,6 +1,6 @@
 # ormcap
 
-ormcap is the anti-aliasing filter and driver in front of the 12-bit SAR converter of a SKY130 microcontroller's 3.3 V analog domain. It is a second-order 20 kHz low-pass of two equal R-C sections, each a 64 kOhm res_high_po resistor into a grounded 80 pF capacitor, followed by a class-AB driver for the converter's 5 pF sampling network. Each 80 pF capacitor is a VCII capacitance multiplier built around an 8 pF MIM, after the grounded parallel-type immittance simulator of "Realisation of simulated immittances using modern active building blocks" (section 4.3). Every device is a g5v0d10v5 transistor or one of the PDK's resistors and capacitors.
+ormcap is the anti-aliasing filter and driver in front of the 12-bit SAR converter of a SKY130 microcontroller's 3.3 V analog domain. It is a second-order 20 kHz low-pass of two equal R-C sections, each a 64 kOhm res_high_po resistor into a grounded 80 pF capacitor, followed by a class-AB driver for the converter's 5 pF sampling network. Each 80 pF capacitor is a VCII capacitance multiplier built around an 8 pF MIM, after the grounded parallel-type immittance simulator of "Realisation of simulated immittances using modern active building blocks" (section 4.3). Every device is a g5v0d10v5 transistor or one of the PDK's resistors and capacitors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -64,7 +64,7 @@ The register has the ports in the following table.
 
 Two command benches judge it, and `make logic` runs both. logic_tb compiles the register with benches/logic_tb.sv in Icarus. The testbench writes every code and reads it back at the pins, checks that a code on the bus without the strobe is not taken, and asserts reset in the middle of a write. It prints `failures` and `unknown_outputs`, the count of x or z seen at the pins at any change or clock edge from the first assertion of reset. logic_flow runs the stock OpenROAD flow on sky130hd with the settings in rtl/flow/ to a routed block in a 60 x 60 um die, and times it with a 5 % derate at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners. It prints `violations`, the sum of the flow's counts of routing DRC, antenna, slew, capacitance, fanout, setup and hold violations, and `setup_slack_ns` and `hold_slack_ns`, each the worst of the two corners. A bench whose tool is missing, whose run stops or whose report lacks a figure exits non-zero and prints no figure.
 
-The benches printed the figures in the following table. logic_tb takes about 2 s and logic_flow about 2 minutes on two threads.
+The benches printed the figures in the following table in run S4 (section 6). logic_tb takes about 2 s and logic_flow about 2 minutes on two threads.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The benches printed the figures in the following table. logic_tb takes about 2 s
 
 The planted fault tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and logic_tb then reports 6 failures.
 
-In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The bench fails unless the pins carry code 5 before the write and the process's code at the end. At tt the channel settled 39.613 us after the ramp with the register, against 39.312 us with the process's code on static pins (`signoff sim` of ch_startup at tt).
+In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The bench fails unless the pins carry code 5 before the write and the process's code at the end. At tt the channel settled 39.613 us after the ramp with the register, against 39.312 us with the process's code on static pins (`signoff sim` of ch_startup at tt), and 38.6 to 42.5 us over the five corners in run S4.
 
 ## 5 Model
 
@@ -116,41 +116,41 @@ The noise of each record is drawn with a fixed seed from the channel's density o
 
 ## 6 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. Run S3 is the sign-off run of `.ci/run` on a clean clone of commit c67d0f9 (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners, 2,290 s); it ended with rc 0, its open items all listed in signoff/pending. Its figures are the same, to the digits printed, as those of run S2 on commit 83538ec, whose faults check had failed because the patch of the output-conveyor fault no longer applied; the refreshed patch applies and is not caught, and signoff/pending lists it as a miss. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. Run M1 is `signoff sim signoff/ormcap.toml model` at each of the five corners on commit cbbe812, three corners at once, each taking 57 to 89 s. Its model figures come from the model (section 5), and the transistors' figures beside them from the whole channel with the extracted multiplier.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S4 is the sign-off run of `.ci/run` on a clean clone of commit ab3a9d6 with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 2,146 s, and every open item is listed in signoff/pending. Later commits changed only documents. Run X2 is `make crossings` on commit 00d7856, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
 
-The rows of the specification and the project's own rows are listed in the following table, each with its worst and best value over the five corners.
+The rows of the specification and the project's own rows are listed in the following table, each with its worst value and its range over the five corners.
 
-| Row | Limit | Worst | Where | Best | Run |
+| Row | Limit | Worst | Where | Range over the corners | Run |
 |---|---|---|---|---|---|
-| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.053 dB | tt | | S3 |
-| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.024 dB | S3 |
-| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.10 kHz | ff_hot | 20.41 kHz | S3 |
-| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.058 dB | S3 |
-| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.4 uV | ff_hot | 50.6 uV | S3 |
-| Attenuation at 500 kHz | at least 40 dB | 41.3 dB | ff_cold | 42.2 dB | S3 |
-| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.2 dBc | S3 |
-| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.4 ns | ss_hot | 60.6 ns | S3 |
-| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt | | S3 |
-| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.73 % | tt | | S3 |
-| Phase margin, ota_buf | at least 45 deg | 64.4 deg | ss_cold | 101.7 deg | S3 |
-| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 66.3 deg | S3 |
-| Phase margin, conveyors' inner loops | at least 45 deg | 54.5 deg | ff_hot | 65.7 deg | S3 |
-| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 54.4 deg | ff_hot | 70.2 deg | S3 |
-| Start-up after a 10 us supply ramp, to 1 mV | at most 100 us | 42.7 us | ff_hot | 38.5 us | S3 |
-| Output noise, stretch | at most 60 uV | 73.4 uV (unmet) | ff_hot | 50.6 uV | S3 |
-| Attenuation at 1 MHz (own row) | at least 40 dB | 40.7 dB | ff_hot | 44.7 dB | S3 |
-| Attenuation at 5 MHz (own row) | at least 40 dB | 51.5 dB | ff_cold | 67.4 dB | S3 |
-| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 8.11 | ff_hot | 10.17 | S3 |
-| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.004 mV | ff_cold | 0.002 mV | S3 |
-| DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 mV | S3 |
-| Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 mV | S3 |
-| Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 1.00 % | ff_hot | 0.75 % | M1 |
-| Model's -3 dB corner at the transistors' code (own row) | 18 to 22 kHz | 19.29 kHz | ff_hot | 20.43 kHz | M1 |
-| Model SNR, sampled 12-bit record, stretch | at least 70 dB | 64.3 dB (unmet) | ff_hot | 66.6 dB | M1 |
+| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.053 dB | tt |  | S4 |
+| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.083 to -0.024 dB | S4 |
+| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.10 kHz | ff_hot | 19.10 to 20.41 kHz | S4 |
+| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.085 to -0.058 dB | S4 |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 73.4 uV | ff_hot | 50.6 to 73.4 uV | S4 |
+| Attenuation at 500 kHz | at least 40 dB | 41.3 dB | ff_cold | 41.3 to 42.2 dB | S4 |
+| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.3 to -65.4 dBc | S4 |
+| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.4 ns | ss_hot | 60.6 to 78.4 ns | S4 |
+| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt |  | S4 |
+| Phase margin, ota_buf | at least 45 deg | 64.4 deg | ss_cold | 64.4 to 101.7 deg | S4 |
+| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 62.1 to 66.2 deg | S4 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 54.5 deg | ff_hot | 54.5 to 65.7 deg | S4 |
+| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 54.4 deg | ff_hot | 54.4 to 70.2 deg | S4 |
+| Start-up after a 10 us supply ramp, to 1 mV, register in d_cosim | at most 100 us | 42.5 us | ss_hot | 38.6 to 42.5 us | S4 |
+| Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 1.00 % | ff_hot | 0.75 to 1.00 % | S4 |
+| Output noise, stretch | at most 60 uV | 73.4 uV (unmet) | ff_hot | 50.6 to 73.4 uV | S4 |
+| Model SNR, sampled 12-bit record, stretch | at least 70 dB | 64.3 dB (unmet) | ff_hot | 64.3 to 66.6 dB | S4 |
+| Attenuation at 1 MHz (own row) | at least 40 dB | 40.7 dB | ff_hot | 40.7 to 44.7 dB | S4 |
+| Attenuation at 5 MHz (own row) | at least 40 dB | 51.5 dB | ff_cold | 51.5 to 67.4 dB | S4 |
+| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 8.11 | ff_hot | 8.11 to 10.17 | S4 |
+| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.0043 mV | ff_cold | 0.0021 to 0.0043 mV | S4 |
+| DC shift at out, 0.5 V tones from 100 kHz to 5 MHz (own row) | at most 5 mV | 1.86 mV | ss_hot | 1.30 to 1.86 mV | S4 |
+| Tone left at out, 0.5 V at 500 kHz, 1 MHz or 5 MHz (own row) | at most 5 mV | 4.63 mV | ff_hot | 3.86 to 4.63 mV | S4 |
+| Model's -3 dB corner at the transistors' code (own row) | 18 to 22 kHz | 19.29 kHz | ff_hot | 19.29 to 20.59 kHz | S4 |
+| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.73 % | tt | | S4 |
 
-The trim register's rows are given in section 4. signoff/pending lists every open item.
+The trim register's rows are given in section 4.
 
-The model bench printed the figures in the following table in run M1. The corners, noise and SNR marked model come from the model, and those marked transistors from the channel with the extracted multiplier at the same code. The SNR and alias levels include an estimate of the sampled noise (section 5).
+The model bench printed the figures in the following table in run S4. The corners, noise and SNR marked model come from the model, and those marked transistors from the channel with the extracted multiplier at the same code. The SNR and alias levels include an estimate of the sampled noise (section 5).
 
 | Corner | Code | Corner, model | Corner, transistors | Error | Noise, model | Noise, transistors | SNR, model | Alias at 1 MHz | Alias at 5 MHz |
 |---|---|---|---|---|---|---|---|---|---|
@@ -160,18 +160,18 @@ The model bench printed the figures in the following table in run M1. The corner
 | ff_cold | 10 | 20.43 kHz | 20.26 kHz | 0.84 % | 60.1 uV | 59.1 uV | 66.1 dB | -44.9 dBFS | -59.3 dBFS |
 | ff_hot | 10 | 19.29 kHz | 19.10 kHz | 1.00 % | 74.6 uV | 73.4 uV | 64.3 dB | -44.9 dBFS | -60.3 dBFS |
 
-The model reads its corner 0.75 to 1.00 % above the transistors' at every corner, and its noise 1.3 to 1.7 % above. Above the band it reads several dB more attenuation than the transistors (46.1 against 42.4 dB at 1 MHz and 65.7 against 60.0 dB at 5 MHz at tt), because it holds the Y ports as resistors, so its alias levels are optimistic by as much. The trim search of run S3 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
+The model reads its corner 0.75 to 1.00 % above the transistors' at every corner, and its noise 1.3 to 1.7 % above. Above the band it reads several dB more attenuation than the transistors (46.1 against 42.4 dB at 1 MHz and 65.7 against 60.0 dB at 5 MHz at tt), because it holds the Y ports as resistors, so its alias levels are optimistic by as much. The trim search of run S4 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X2 every row held, with at least 46.3 degrees in every loop and the corner after trim between 18.99 and 21.10 kHz.
 
 The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
 | Item | Limit | Result | Run |
 |---|---|---|---|
-| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S3 |
-| LVS against cells/cmult.sp and the conveyors | match | match | S3 |
-| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 8.14 to 10.15 | S3 |
+| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S4 |
+| LVS against cells/cmult.sp and the conveyors | match | match | S4 |
+| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 8.14 to 10.15 | S4 |
 | MIM in one multiplier | at most 12 pF | 11.96 pF | layout/estimate.py |
-| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S3 |
-| One R3 unit shorted in the drawing script | caught | caught by LVS | S3 |
+| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S4 |
+| One R3 unit shorted in the drawing script | caught | caught by LVS | S4 |
 
 The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
 
@@ -185,7 +185,7 @@ On a fresh machine with ngspice, Icarus Verilog, Yosys, the OpenROAD flow script
     make test       # set-up, then the tests of the measurement code
     make logic      # the trim register's testbench and its OpenROAD flow
 
-`make signoff` draws the multiplier and runs both sign-off configurations: signoff/cmult.toml judges the drawn cell (DRC, LVS, the ratio on its extracted netlist and its area), and signoff/ormcap.toml the channel at the five corners. `.ci/run` runs the tests and the whole sign-off and prints signoff/pending. `signoff run` simulates only the benches that a row judges. `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick and peaks) at every corner into build/design.txt, and `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml into build/crossings.md. Neither is part of CI.
+`make signoff` draws the multiplier and runs both sign-off configurations: signoff/cmult.toml judges the drawn cell (DRC, LVS, the ratio on its extracted netlist and its area), and signoff/ormcap.toml the channel at the five corners. `.ci/run` runs the tests and the whole sign-off and prints signoff/pending. `signoff run` simulates only the benches that a row judges. `make design` runs the other benches (noise, sampler resistance, bias tree, multiplier kick and peaks) at every corner into build/design.txt, and `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml into build/crossings.md. `make records` runs the model's long records, and `make plots RUN=NAME` draws the datasheet's curves in doc/ from the last `make signoff`, naming the run NAME in each title. None of these is part of CI.
 
 ## 8 Layout of the repository
 
@@ -199,5 +199,5 @@ On a fresh machine with ngspice, Icarus Verilog, Yosys, the OpenROAD flow script
 | tests/ | tests of meas/ and model/ (cases in tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawing script of the multiplier, its area estimate and its picture |
-| doc/ | the design review and the layout picture |
+| doc/ | the datasheet and its curves (written by doc/plots.py), the design review and the layout picture |
 | notes/ | design failures met on the way, with cause and fix |

@@ -1,0 +1,17 @@
+# CI run time above 30 minutes
+
+## Seen
+Run S4 (`.ci/run` on a clean clone of commit ab3a9d6) took 2,146 s, against the 30 minutes that CI aims at. The spec check of signoff/ormcap.toml took 1,710 s and the faults check, which starts after it, 387 s. The command benches of the spec check used 12,407 s of CPU over the five corners, 25.8 minutes of the 8 cores, and ch_tran alone 7,410 s of it (1,342 to 1,565 s a corner).
+
+## Cause
+ch_tran simulates 1.1 ms of the whole channel with both extracted multipliers and the sampler at 1 MS/s, so that one cycle of the 1 kHz tone gives the 1,000 samples of the THD and gain rows after 100 us of settling. In the run with a 100 ns step ceiling at tt, 121,000 of its 134,000 time points fell within 50 ns of the 2,200 edges of the sampling clock, about 55 points an edge, where the switch and its clock inverter set the time step. The record's cost is therefore fixed by the number of sampling edges, not by the step ceiling. The faults check reruns drv_settle at five corners on two workers for the sampler fault, which sets its 387 s.
+
+## Attempts
+| Attempt | Result |
+|---|---|
+| Step ceiling of ch_tran raised from 20 ns to 100 ns | Adopted. 25 % fewer points, 22.1 min at tt run alone, the same gain and 0.03 dB of THD. In run S4 ch_tran took 22 to 26 min a corner with the other benches beside it. |
+| trtol = 20, chgtol = 1e-13 or method = gear, each on a 30 us window of ch_tran at tt | 26.7 s, 25.9 s and 36.8 s against 29.8 s. Not adopted: the gain of at most 13 % would not reach 30 minutes, and each loosens the error control on the held sample. |
+| Trim search sweeps at 10 points a decade in place of 40 | 22.2 s against 21.4 s. The 16 operating points, not the sweeps, set its time, so no gain. |
+
+## Fix
+None yet. The row stays in signoff/pending. Halving the CPU of the record would need fewer sampling edges in the simulated time, which the THD row's one cycle at 1 MS/s does not allow, or a shorter faults check.
