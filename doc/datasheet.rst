@@ -395,7 +395,7 @@ integral from 10 Hz to 100 kHz is given in section 3. It is taken at
 out by ``.noise`` with the sampling switch open, because the PDK gives a
 fully-on switch negative thermal noise. The noise on the sampling
 capacitor is an estimate from ``.noise``, because ngspice has no
-periodic noise analysis. The stretch target of 60 uV is met at ss_cold
+periodic noise analysis. In run S4 the stretch target of 60 uV is met at ss_cold
 (50.6 uV) and ff_cold (59.1 uV), and missed at tt (61.2 uV), ss_hot
 (63.5 uV) and ff_hot (73.4 uV), where k is highest.
 
@@ -451,7 +451,7 @@ The driver settles a 1 V step on the sampling capacitor as shown below
 ======
 
 One multiplier is drawn by layout/cmult.tcl and measures 108.07 x
-172.72 um, 18,666 um2. That is 0.47 of the 40,000 um2 of one 80 pF MIM
+172.72 um, 18,666 um2, in run S4. That is 0.47 of the 40,000 um2 of one 80 pF MIM
 and misses the budget of 12,000 um2 (0.3 of the MIM). It holds 11.96 pF
 of MIM, of which C1 is 8 pF. The whole channel is estimated from the
 schematics by ``layout/estimate.py --channel``, with both multipliers
@@ -501,8 +501,8 @@ parasitics, and the channel as its sections, buffers and source. The
 bench ``model`` takes every parameter from simulations at its own
 corner, finds the trim code by the same search as ``ch``, and compares
 the model's -3 dB corner with that of the transistors (extracted
-multiplier) at the same code. The results are listed in the following
-table.
+multiplier) at the same code. The results of run S4 are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
