@@ -15,20 +15,26 @@ import trim  # noqa: E402
 from meas import noise, raw, response  # noqa: E402
 
 
-def measure(work, head, netlist, code, vccd):
+def sweep(work, head, netlist, code, vccd, deck, written, analysis):
+    """Frequency and v(out) of one .ac run of the channel at the code."""
     channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
     # KLU for the sweep only: it breaks .noise
-    trim.run(work, "response", "\n".join([
+    trim.run(work, deck, "\n".join([
         f"* channel response\n{head}\n.include {netlist}", channel,
         ".option klu",
-        ".control", "set filetype=binary", "ac dec 40 10 10meg", "write ac.raw v(out)", ".endc", ".end"]))
+        ".control", "set filetype=binary", analysis, f"write {written} v(out)", ".endc", ".end"]))
+    ac = raw.plot(work / written, "AC")
+    return ac.scale.real, ac["v(out)"]
+
+
+def measure(work, head, netlist, code, vccd):
+    freq, out = sweep(work, head, netlist, code, vccd, "response", "ac.raw", "ac dec 40 10 10meg")
+    channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
     trim.run(work, "noise", "\n".join([
         f"* channel noise\n{head}\n.include {netlist}", channel,
         ".control", "set filetype=binary", "noise v(out) vin dec 40 10 100k", "setplot noise1",
         "write noise.raw onoise_spectrum", ".endc", ".end"]))
-    ac = raw.plot(work / "ac.raw", "AC")
     spectrum = raw.plot(work / "noise.raw", "Noise Spectral")
-    freq, out = ac.scale.real, ac["v(out)"]
     return {
         "f3db_khz": response.corner_hz(freq, out, reference_hz=10) / 1e3,
         "gain_db": response.gain_db(freq, out, 10),
@@ -41,13 +47,8 @@ def measure(work, head, netlist, code, vccd):
 
 def untrimmed_hz(work, head, netlist, vccd):
     """The corner at the trim register's reset code, before the code found at test is written."""
-    channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(trim.RESET_CODE, vccd))
-    trim.run(work, "untrimmed", "\n".join([
-        f"* channel response at the reset code\n{head}\n.include {netlist}", channel,
-        ".option klu",
-        ".control", "set filetype=binary", "ac dec 40 500 100k", "write untrimmed.raw v(out)", ".endc", ".end"]))
-    ac = raw.plot(work / "untrimmed.raw", "AC")
-    return response.corner_hz(ac.scale.real, ac["v(out)"], reference_hz=500)
+    freq, out = sweep(work, head, netlist, trim.RESET_CODE, vccd, "untrimmed", "untrimmed.raw", "ac dec 40 500 100k")
+    return response.corner_hz(freq, out, reference_hz=500)
 
 
 def main():

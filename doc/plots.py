@@ -46,6 +46,16 @@ def code_of(run, bench, corner):
     raise SystemExit(f"plots: no code in {bench}/{corner}/command.log")
 
 
+def finish(figure, axis, name, title, xlabel, ylabel, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    if legend:
+        axis.legend(fontsize=7)
+    save(figure, name)
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / name, dpi=DPI)
@@ -64,12 +74,8 @@ def response(run, title):
     axis.axvline(500e3, color="grey", linewidth=0.6)
     axis.set_xlim(100, 10e6)
     axis.set_ylim(-100, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Response at the trimmed code, extracted multiplier ({title})", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, "response.png")
+    finish(figure, axis, "response.png", f"Response at the trimmed code, extracted multiplier ({title})",
+           "frequency (Hz)", "gain (dB)")
 
 
 # ---- output noise density -----------------------------------------
@@ -78,12 +84,8 @@ def noise(run, title):
     for corner in CORNERS:
         plot = raw.plot(bench_file(run, "ch", corner, "noise.raw"), "Noise Spectral")
         axis.loglog(plot.scale.real, plot["onoise_spectrum"].real * 1e9, STYLE[corner], label=corner)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("noise at out (nV/rtHz)")
-    axis.set_title(f"Output noise density, extracted multiplier ({title})", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, "noise.png")
+    finish(figure, axis, "noise.png", f"Output noise density, extracted multiplier ({title})",
+           "frequency (Hz)", "noise at out (nV/rtHz)")
 
 
 # ---- sampled 1 kHz record -----------------------------------------
@@ -101,11 +103,8 @@ def spectrum(run, title):
     axis.vlines(shown, -160, level[shown], colors="k", linewidth=1.2)
     axis.set_xlim(0, 50)
     axis.set_ylim(-160, 5)
-    axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("level (dBc)")
-    axis.set_title(f"1 kHz, 800 mVpp sampled at 1 MS/s on cs, tt ({title})", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    save(figure, "spectrum.png")
+    finish(figure, axis, "spectrum.png", f"1 kHz, 800 mVpp sampled at 1 MS/s on cs, tt ({title})",
+           "frequency (kHz)", "level (dBc)", legend=False)
 
 
 # ---- driver settling on the sampling capacitor ----------------------
@@ -125,12 +124,8 @@ def settling(run, title):
     axis.axhline(0.2, color="grey", linewidth=0.8)
     axis.set_xlim(0, 300)
     axis.set_ylim(1e-3, 2e3)
-    axis.set_xlabel("time after the switch closes (ns)")
-    axis.set_ylabel("|cs - final value| (mV)")
-    axis.set_title(f"1 V steps on the 5 pF sampling capacitor, tt ({title})", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(figure, "settling.png")
+    finish(figure, axis, "settling.png", f"1 V steps on the 5 pF sampling capacitor, tt ({title})",
+           "time after the switch closes (ns)", "|cs - final value| (mV)")
 
 
 def main(argv):

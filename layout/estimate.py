@@ -168,6 +168,12 @@ def accumulate(plan, sizes, calls, block_of, array_count=1):
     return area, mim_pf, largest
 
 
+def report(lines, name):
+    text = "\n".join(lines) + "\n"
+    (OUT.parent / name).write_text(text)
+    print(text, end="")
+
+
 def plan_calls(found, calls, plan):
     """Append one generator call per distinct device, and each device's place in the plan."""
     for path, model, nets, size in found:
@@ -222,9 +228,7 @@ def main():
     lines.append("")
     lines.append("Areas in um2, with spacing. MIM stacked counts each block's MIM over its own devices, so the block")
     lines.append("takes the larger of the two. Wiring channels are not counted.")
-    text = "\n".join(lines) + "\n"
-    (OUT.parent / "estimate.txt").write_text(text)
-    print(text, end="")
+    report(lines, "estimate.txt")
 
 
 # ---- whole channel ---------------------------------------------------
@@ -272,9 +276,7 @@ def channel():
     lines.append("")
     lines.append("Areas in um2, with spacing; the multipliers at their drawn bounding box. The sampler is the")
     lines.append("converter's and is not counted. Wiring channels between the blocks are not counted.")
-    text = "\n".join(lines) + "\n"
-    (OUT.parent / "estimate_channel.txt").write_text(text)
-    print(text, end="")
+    report(lines, "estimate_channel.txt")
 
 
 if __name__ == "__main__":
