@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------
 """Response and noise at the process's trim code, held at the
 corner's own supply and temperature."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,6 +28,43 @@ def sweep(work, head, netlist, code, vccd, deck, written, analysis):
     return ac.scale.real, ac["v(out)"]
 
 
+# ---- stopband ----------------------------------------------------
+# A 1 MS/s converter folds k x 1 MHz +- 20 kHz straight into the band.
+STOP_BAND = (480e3, 10.02e6)
+STOP_PER_DECADE = 1000
+RATE_HZ = 1e6
+BAND_HZ = 20e3
+IMAGES = range(1, 11)
+IMAGE_POINTS = 41
+
+
+def stopband(work, head, netlist, code, vccd, reference_db):
+    """Least attenuation over the stopband and over the converter's image bands, with where each lies."""
+    channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
+    control = [f"ac dec {STOP_PER_DECADE} {STOP_BAND[0]:g} {STOP_BAND[1]:g}", "write stop.raw v(out)"]
+    for image in IMAGES:
+        centre = image * RATE_HZ
+        control += [f"ac lin {IMAGE_POINTS} {centre - BAND_HZ:g} {centre + BAND_HZ:g}", "write stop.raw v(out)"]
+    trim.run(work, "stopband", "\n".join([
+        f"* channel stopband\n{head}\n.include {netlist}", channel,
+        ".option klu",
+        ".control", "set filetype=binary", "set appendwrite", *control, ".endc", ".end"]))
+    plots = [plot for plot in raw.read(work / "stop.raw") if plot.name.lower().startswith("ac")]
+    if len(plots) != 1 + len(IMAGES):
+        raise raw.RawError(f"stop.raw holds {len(plots)} sweeps, {1 + len(IMAGES)} expected")
+
+    wide = plots[0]
+    points = int(STOP_PER_DECADE * math.log10(STOP_BAND[1] / STOP_BAND[0]))
+    stop_db, stop_hz = response.least_attenuation_db(wide.scale.real, wide["v(out)"], *STOP_BAND, reference_db, points)
+    images = []
+    for image, plot in zip(IMAGES, plots[1:]):
+        centre = image * RATE_HZ
+        images.append(response.least_attenuation_db(plot.scale.real, plot["v(out)"], centre - BAND_HZ,
+                                                    centre + BAND_HZ, reference_db, IMAGE_POINTS))
+    image_db, image_hz = min(images)
+    return {"stop_db": stop_db, "stop_mhz": stop_hz / 1e6, "image_db": image_db, "image_mhz": image_hz / 1e6}
+
+
 def measure(work, head, netlist, code, vccd):
     freq, out = sweep(work, head, netlist, code, vccd, "response", "ac.raw", "ac dec 40 10 10meg")
     channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
@@ -42,6 +80,7 @@ def measure(work, head, netlist, code, vccd):
         "att1m_db": response.attenuation_db(freq, out, 1e6, 10),
         "att5m_db": response.attenuation_db(freq, out, 5e6, 10),
         "vn_uv": noise.integrated_rms(spectrum.scale.real, spectrum["onoise_spectrum"].real, 10, 100e3) * 1e6,
+        **stopband(work, head, netlist, code, vccd, response.gain_db(freq, out, 10)),
     }
 
 

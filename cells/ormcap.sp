@@ -33,8 +33,24 @@ xcf1d rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcf1e rf1_2 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcm1 n1 nx1 yin1 ysin1 z1 zsin1 yout1 ysout1 zo1 zsout1 vcm trim3 trim2 trim1 trim0 ib_in1 ib_out1 vdda vssa cmult
 
+* ---- pole between n1 and the buffer ------------------------------
+* Above about 1 MHz the multiplier is no longer a capacitor, and its
+* loop peaks near 2 MHz where a 1 MS/s converter folds tones into the
+* band. 64 kOhm into 10 pF (250 kHz) holds the stopband there. It sits
+* before ota_buf, not before adc_drv, where the sampler's kick would
+* charge it and recover with its 640 ns time constant.
+xrp1_1 n1    rp1_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_2 rp1_1 rp1_2 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_3 rp1_2 rp1_3 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_4 rp1_3 p1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xcp1a p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcp1b p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcp1c p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcp1d p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcp1e p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 * ---- buffer between the sections ---------------------------------
-xbuf n1 inn1 b1 ib_buf vdda vssa ota_buf_core
+xbuf p1 inn1 b1 ib_buf vdda vssa ota_buf_core
 
 * ---- second section ----------------------------------------------
 xrf2_1 b1    rf2_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
@@ -56,6 +72,7 @@ xbias iref ib_buf ib_drv ib_in1 ib_out1 ib_in2 ib_out2 vdda vssa bias_tree
 
 * ---- estimated wire loads ----------------------------------------
 cw_n1  n1  vssa 100f
+cw_p1  p1  vssa 100f
 cw_b1  b1  vssa 100f
 cw_n2  n2  vssa 100f
 cw_out out vssa 200f

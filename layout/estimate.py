@@ -232,7 +232,7 @@ def main():
 
 
 # ---- whole channel ---------------------------------------------------
-CHANNEL_BLOCKS = {"xrf": "RF", "xcf": "RF midpoint capacitors", "xbuf": "ota_buf", "xdrv": "adc_drv", "xbias": "bias_tree"}
+CHANNEL_BLOCKS = {"xrf": "RF", "xcf": "RF midpoint capacitors", "xrp": "pole before ota_buf", "xcp": "pole before ota_buf", "xbuf": "ota_buf", "xdrv": "adc_drv", "xbias": "bias_tree"}
 
 
 def channel_block(path):
@@ -265,7 +265,7 @@ def channel():
     area, mim_pf, _ = accumulate(plan, sizes, calls, channel_block)
 
     rows = [(name, area[name]["devices"] + area[name]["deep n-wells"], area[name]["mim"], mim_pf[name])
-            for name in CHANNEL_BLOCKS.values()]
+            for name in dict.fromkeys(CHANNEL_BLOCKS.values())]
     multiplier = drawn_cmult()
     rows.append(("cmult, drawn, two", 2 * multiplier, 0.0, 0.0))
     head = f"{'block':<24} {'devices':>9} {'MIM':>9} {'MIM pF':>7} {'side by side':>13}"

@@ -72,6 +72,26 @@ def attenuation_db(freq, response, at_hz, reference_hz):
     return gain_db(freq, response, reference_hz) - gain_db(freq, response, at_hz)
 
 
+def least_attenuation_db(freq, response, low_hz, high_hz, reference_db, min_points):
+    """Least loss between low_hz and high_hz below a reference gain in dB, with its frequency.
+
+    The band must lie inside the sweep and hold min_points or more, so
+    that a notch or peak between two points is not read past."""
+    freq = _sweep(freq, response)
+    if not np.isfinite(reference_db):
+        raise MeasureError("reference gain is not finite")
+    if not low_hz < high_hz:
+        raise MeasureError(f"band {low_hz} to {high_hz} Hz is empty or given in the wrong order")
+    if not (freq[0] <= low_hz * (1 + 1e-9) and high_hz * (1 - 1e-9) <= freq[-1]):
+        raise MeasureError(f"band {low_hz} to {high_hz} Hz lies outside the sweep {freq[0]} to {freq[-1]} Hz")
+    inside = (freq >= low_hz * (1 - 1e-9)) & (freq <= high_hz * (1 + 1e-9))
+    if np.count_nonzero(inside) < min_points:
+        raise MeasureError(f"band {low_hz} to {high_hz} Hz holds {np.count_nonzero(inside)} points, {min_points} needed")
+    loss = reference_db - _magnitude_db(response)[inside]
+    worst = int(np.argmin(loss))
+    return float(loss[worst]), float(freq[inside][worst])
+
+
 def phase_margins(freq, loop_gain):
     """Margin 180 - |phase| at every unity crossing of a loop gain T (closed loop A / (1 + T)), with its frequency.
 

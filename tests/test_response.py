@@ -111,3 +111,50 @@ def test_loop_with_nan_fails():
     loop[10] = np.nan + 0j
     with pytest.raises(response.MeasureError):
         response.phase_margins(FREQ, loop)
+
+
+# ---- least attenuation over a band --------------------------------
+def notched(freq, notch_hz, depth):
+    """Two poles at 31 kHz with a resonant bump of the given depth near notch_hz."""
+    bump = 1 + depth * (1j * freq / notch_hz) / (1 - (freq / notch_hz) ** 2 + 0.05j * freq / notch_hz)
+    return two_pole(freq, 31.1e3, 31.1e3) * bump
+
+
+DENSE = np.geomspace(480e3, 10.02e6, 1321)
+
+
+@pytest.mark.parametrize("notch", [1.3e6, 2.3e6])
+def test_least_attenuation_finds_the_bump(notch):
+    loss, where = response.least_attenuation_db(DENSE, notched(DENSE, notch, 5.0), 480e3, 10.02e6, 0.0, 100)
+    expected = -20 * np.log10(np.max(np.abs(notched(DENSE, notch, 5.0))))
+    assert loss == pytest.approx(expected, abs=1e-9)
+    assert where == pytest.approx(notch, rel=0.01)
+
+
+def test_least_attenuation_of_a_plain_roll_off_is_at_the_band_edge():
+    loss, where = response.least_attenuation_db(DENSE, two_pole(DENSE, 31.1e3, 31.1e3), 1e6, 5e6, 0.0, 10)
+    assert where == pytest.approx(1e6, rel=2e-3)
+    assert loss == pytest.approx(-20 * np.log10(abs(two_pole(np.array([1e6]), 31.1e3, 31.1e3)[0])), abs=0.02)
+
+
+def test_least_attenuation_refuses_swapped_band():
+    with pytest.raises(response.MeasureError):
+        response.least_attenuation_db(DENSE, two_pole(DENSE, 31.1e3, 31.1e3), 5e6, 1e6, 0.0, 10)
+
+
+def test_least_attenuation_refuses_band_outside_sweep():
+    with pytest.raises(response.MeasureError):
+        response.least_attenuation_db(DENSE, two_pole(DENSE, 31.1e3, 31.1e3), 100e3, 1e6, 0.0, 10)
+
+
+def test_least_attenuation_refuses_a_sparse_band():
+    sparse = np.geomspace(480e3, 10.02e6, 40)
+    with pytest.raises(response.MeasureError):
+        response.least_attenuation_db(sparse, two_pole(sparse, 31.1e3, 31.1e3), 9.98e6, 10.02e6, 0.0, 5)
+
+
+def test_least_attenuation_refuses_nan():
+    values = two_pole(DENSE, 31.1e3, 31.1e3)
+    values[500] = np.nan
+    with pytest.raises(response.MeasureError):
+        response.least_attenuation_db(DENSE, values, 480e3, 10.02e6, 0.0, 10)
