@@ -37,10 +37,11 @@ xm4   d2    d1    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=60  l=4 ad=30  as=3
 xm6   out   d2    vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=60  as=60  pd=121 ps=121
 xm7   out   ib    vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=90  l=2 ad=45  as=45  pd=91  ps=91
 
-* Miller compensation, 6 pF and 10 kOhm
-* The zero is placed low on purpose. It cancels the pole that the
-* 64 kOhm source at inp forms with the pair's gate capacitance.
-xrz   d2    cz    vssa  sky130_fd_pr__res_high_po_0p69 l=20
+* Miller compensation, 6 pF and 3.4 kOhm
+* inp is driven from the 10 pF of the pole after n1, not from n1
+* itself. With the 10 kOhm that suited n1's high source impedance the
+* loop crossed at 58 MHz with 36 degrees at ff_cold.
+xrz   d2    cz    vssa  sky130_fd_pr__res_high_po_0p69 l=7
 xcc   cz    out   sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * estimated wire loads
