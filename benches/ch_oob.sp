@@ -1,10 +1,10 @@
 ch_oob  DC shift at out under large tones above the band
 * ----------------------------------------------------------------
-* ch_oob.sp  0.5 V tones from 100 kHz to 5 MHz through the channel
+* ch_oob.sp  0.5 V tones from 100 kHz to 10 MHz through the channel
 * ----------------------------------------------------------------
 * A clipping stage rectifies a tone that the filter should remove,
-* and the sampler folds the shift into the band. Each run holds one
-* tone; the first has none and is the reference.
+* and the sampler folds the shift into the band. Each transient holds
+* one tone; the first has none and is the reference.
 .include cells/cmult.sp
 .include cells/ormcap.sp
 .param code=5
@@ -32,7 +32,7 @@ rt1   t1 trim1 1k
 rt0   t0 trim0 1k
 
 * ---- tone through a 200 Ohm source -------------------------------
-vin   src 0 dc 1.7 sin(1.7 {amp} {freq})
+vin   src 0 dc 1.7 ac 1 sin(1.7 {amp} {freq})
 rsrc  src in 200
 
 * ---- channel and the converter's sampling network ----------------
@@ -45,13 +45,49 @@ xsamp out cs samp vdds 0 sampler
 set filetype=binary
 set appendwrite
 save v(out)
-tran 10n 45u 0 10n
+
+* ---- least attenuation from 480 kHz to 10 MHz --------------------
+* The sampler holds through the .ac, as in ch's sweeps. The tone is
+* rounded to whole periods of the 100 us record (10 kHz steps).
+ac lin 1 100 100
 write ch_oob.raw v(out)
+ac dec 1000 480k 10meg
+write ch_oob.raw v(out)
+let gain  = mag(v(out))
+let count = length(gain)
+let best  = 0
+let index = 1
+while index < count
+  if gain[index] > gain[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let least = floor(real(frequency[best]) * 100u + 0.5) / 100u
+set least = $&least
+echo least_hz = $least
+
+* ---- reference, no tone, as long as the longest record -----------
+tran 10n 125u 0 10n
+write ch_oob.raw v(out)
+
+* ---- tones on a 20 us record -------------------------------------
 foreach tone 100k 250k 500k 1meg 5meg
   alterparam amp=0.5
   alterparam freq=$tone
   reset
   tran 10n 45u 0 10n
+  write ch_oob.raw v(out)
+end
+
+* ---- tones on a 100 us record ------------------------------------
+* 2.01 MHz folds to 10 kHz at 1 MS/s and needs the 100 us record to
+* hold whole periods of the tone and of the clock.
+foreach tone 2.01meg $least
+  alterparam amp=0.5
+  alterparam freq=$tone
+  reset
+  tran 10n 125u 0 10n
   write ch_oob.raw v(out)
 end
 .endc

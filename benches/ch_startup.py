@@ -19,6 +19,7 @@ TOLERANCE = 1e-3
 INPUT = 1.7
 RESET_CODE = 5
 BEFORE_WRITE = 14e-6
+BETWEEN_WRITES = 15.035e-6
 
 
 def pin_code(run, at, high):
@@ -38,15 +39,16 @@ def main():
     run = raw.plot(work / "ch_startup.raw", "Transient")
     time, out = run.scale.real, run["v(out)"].real
 
-    # the register must start on its reset code and take the process's code
+    # reset code, then the complement of the process's code, then the code
     written = re.findall(r"(?m)^\.param code=(\d+)\s*$", (work / "ch_startup.sp").read_text())
     if len(written) != 1:
         sys.exit("ch_startup: the deck has no single '.param code=' line")
+    code = int(written[0])
     high = float(os.environ["SIGNOFF_VCCD"])
-    for at, wanted in ((BEFORE_WRITE, RESET_CODE), (time[-1], int(written[0]))):
+    for at, wanted in ((BEFORE_WRITE, RESET_CODE), (BETWEEN_WRITES, 15 - code), (time[-1], code)):
         seen = pin_code(run, at, high)
         if seen != wanted:
-            sys.exit(f"ch_startup: the trim pins carry code {seen} at {at * 1e6:.1f} us, not {wanted}")
+            sys.exit(f"ch_startup: the trim pins carry code {seen} at {at * 1e6:.3f} us, not {wanted}")
 
     # the last 50 us must be flat and near the input, or the channel never started
     tail = time >= time[-1] - 50e-6

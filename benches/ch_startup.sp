@@ -21,19 +21,24 @@ iref  vdda iref pwl(0 0 10u 10u)
 
 * ---- trim register in Icarus, from the core supply --------------
 * The core domain is up before the analog supply ramps, so the register
-* holds its reset code 5 from the start. The firmware writes the
-* process's code at twrite, with the bus clock running for three cycles
-* only, so the digital events stay few.
+* holds its reset code 5 from the start. The bus clock runs for three
+* cycles only at twrite, so the digital events stay few. The firmware
+* writes the complement of the process's code on the second edge and
+* the code itself on the third, so that the pins move on every write,
+* even when the process's code is the reset code.
 .param twrite=15u tclk=20n tedge=1n
 vrst  rst_n 0 pwl(0 0 1u 0 {1u+tedge} {vccd})
 vclk  clk   0 pwl(0 0 {twrite} 0 {twrite+tedge} {vccd} {twrite+tclk/2} {vccd} {twrite+tclk/2+tedge} 0
 +                 {twrite+tclk} 0 {twrite+tclk+tedge} {vccd} {twrite+1.5*tclk} {vccd} {twrite+1.5*tclk+tedge} 0
 +                 {twrite+2*tclk} 0 {twrite+2*tclk+tedge} {vccd} {twrite+2.5*tclk} {vccd} {twrite+2.5*tclk+tedge} 0)
-vwr   write 0 pwl(0 0 {twrite+tclk/2} 0 {twrite+tclk/2+tedge} {vccd} {twrite+1.5*tclk} {vccd} {twrite+1.5*tclk+tedge} 0)
-vc3   code3 0 {vccd*floor(code/8)}
-vc2   code2 0 {vccd*(floor(code/4)-2*floor(code/8))}
-vc1   code1 0 {vccd*(floor(code/2)-2*floor(code/4))}
-vc0   code0 0 {vccd*(code-2*floor(code/2))}
+vwr   write 0 pwl(0 0 {twrite+tclk/2} 0 {twrite+tclk/2+tedge} {vccd} {twrite+2.5*tclk} {vccd} {twrite+2.5*tclk+tedge} 0)
+.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.param tswap={twrite+1.5*tclk}
+vc3   code3 0 pwl(0 {vccd*(1-bit3)} {tswap} {vccd*(1-bit3)} {tswap+tedge} {vccd*bit3})
+vc2   code2 0 pwl(0 {vccd*(1-bit2)} {tswap} {vccd*(1-bit2)} {tswap+tedge} {vccd*bit2})
+vc1   code1 0 pwl(0 {vccd*(1-bit1)} {tswap} {vccd*(1-bit1)} {tswap+tedge} {vccd*bit1})
+vc0   code0 0 pwl(0 {vccd*(1-bit0)} {tswap} {vccd*(1-bit0)} {tswap+tedge} {vccd*bit0})
 
 abus  [clk rst_n write code3 code2 code1 code0] [dclk drst_n dwrite dcode3 dcode2 dcode1 dcode0] core_in
 .model core_in  adc_bridge in_low={0.3*vccd} in_high={0.7*vccd} rise_delay=1n fall_delay=1n

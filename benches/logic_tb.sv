@@ -15,9 +15,10 @@ module logic_tb;
     logic [3:0] code  = 4'd0;
     logic [3:0] trim;
 
-    int failures        = 0;
-    int unknown_outputs = 0;
-    bit armed           = 1'b0;
+    int      failures        = 0;
+    int      unknown_outputs = 0;
+    bit      armed           = 1'b0;
+    realtime last_rise       = -1.0;
 
     trim_reg dut (
         .clk   (clk),
@@ -37,6 +38,19 @@ module logic_tb;
         if (armed && $isunknown(trim)) begin
             unknown_outputs++;
             $display("unknown output %b at %0t ps", trim, $time);
+        end
+
+    // ---- clock edge of every change --------------------------------
+    // Out of reset the pins may move only in the time step of a rising
+    // edge. The edge's time is taken in the active region, ahead of the
+    // register's nonblocking update.
+    always @(posedge clk)
+        last_rise = $realtime;
+
+    always @(trim)
+        if (armed && rst_n === 1'b1 && $realtime != last_rise) begin
+            failures++;
+            $display("trim changed to %b away from a rising edge at %0t ps", trim, $time);
         end
 
     // ---- checks ----------------------------------------------------
@@ -86,6 +100,33 @@ module logic_tb;
             #1;
             expect_code(4'(value), $sformatf("hold of code %0d", value));
         end
+
+        // a write around a falling edge alone must not be taken
+        @(posedge clk);
+        #(Period / 2 - 2);
+        code  = 4'd6;
+        write = 1'b1;
+        #4;
+        write = 1'b0;
+        code  = 4'd9;
+        @(posedge clk);
+        #1;
+        expect_code(4'd15, "write strobed across a falling edge");
+
+        // a write around a rising edge alone must be taken
+        @(negedge clk);
+        #(Period / 2 - 2);
+        code  = 4'd3;
+        write = 1'b1;
+        #4;
+        write = 1'b0;
+        code  = 4'd12;
+        @(negedge clk);
+        #1;
+        expect_code(4'd3, "write strobed across a rising edge");
+        @(posedge clk);
+        #1;
+        expect_code(4'd3, "hold after a write across a rising edge");
 
         // reset asserted between the edges of a write
         @(negedge clk);

@@ -10,7 +10,7 @@ xmi2n  clk   sampb vssa  vssa  sky130_fd_pr__nfet_g5v0d10v5 w=5    l=0.5 ad=2.5 
 xmi2p  clk   sampb vdda  vdda  sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5 ad=6     as=6     pd=25   ps=25
 
 * transmission gate
-xmsn   cs    clk   in    pw    sky130_fd_pr__nfet_g5v0d10v5 w=30   l=0.5 ad=15    as=15    pd=61   ps=61   $ isolated p-well, 165 ohm worst with xmsp at ss_cold
+xmsn   cs    clk   in    pw    sky130_fd_pr__nfet_g5v0d10v5 w=30   l=0.5 ad=15    as=15    pd=61   ps=61   $ isolated p-well, 197 ohm worst with xmsp at ss_hot
 xmsp   cs    sampb in    nw    sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5 ad=30    as=30    pd=121  ps=121  $ own n-well
 
 * well switches
