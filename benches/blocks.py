@@ -12,7 +12,7 @@ import numpy as np
 import trim
 from meas import raw
 from model import ModelError
-from model.channel import Buffer, Channel, Section
+from model.channel import Buffer, Channel, Pole, Section
 from model.cmult import Multiplier
 from model.grid import Sweep
 from model.vcii import Conveyor
@@ -35,18 +35,25 @@ PASSIVES = {
     "rf1b":  ("ormcap.sp",  "ormcap_core", r"xrf1_[34]",            "rf1_2", "n1"),
     "cm1":   ("ormcap.sp",  "ormcap_core", r"xcf1[a-z]",            "rf1_2", "vssa"),
     "cw1":   ("ormcap.sp",  "ormcap_core", r"cw_n1",                "n1",    "vssa"),
+    "rp1":   ("ormcap.sp",  "ormcap_core", r"xrp1_\d",              "n1",    "p1"),
+    "cp1":   ("ormcap.sp",  "ormcap_core", r"xcp1[a-z]|cw_p1",      "p1",    "vssa"),
     "rf2a":  ("ormcap.sp",  "ormcap_core", r"xrf2_[12]",            "b1",    "rf2_2"),
     "rf2b":  ("ormcap.sp",  "ormcap_core", r"xrf2_[34]",            "rf2_2", "n2"),
     "cm2":   ("ormcap.sp",  "ormcap_core", r"xcf2[a-z]",            "rf2_2", "vssa"),
     "cw2":   ("ormcap.sp",  "ormcap_core", r"cw_n2",                "n2",    "vssa"),
     "cs":    ("sampler.sp", "sampler",     r"xcs\d+",               "cs",    "vssa"),
 }
-RESISTORS = ("rs", "r2", "r3", "rf1a", "rf1b", "rf2a", "rf2b")
-CAPACITORS = ("c1", "cm1", "cw1", "cm2", "cw2", "cs")
+RESISTORS = ("rs", "r2", "r3", "rf1a", "rf1b", "rp1", "rf2a", "rf2b")
+CAPACITORS = ("c1", "cm1", "cw1", "cp1", "cm2", "cw2", "cs")
 SERIES = ("cn", "damp")
 ANALYSIS_HZ = 100e3
 
 GLOBAL = {"0", "vdda", "vcm"}
+
+# closed sampling gate as poly resistors, each GATE_UNITS times its
+# on-resistance, so that each unit is long against its heads
+GATE_UNITS = 4
+GATE_WIDTH = 5.73
 
 
 # ================================================================
@@ -205,7 +212,7 @@ def layout_caps(netlist):
 # ================================================================
 
 def _multiplier_probed(code, vccd):
-    """cmult with zero-volt probes at the conveyors' Y, X and Z pins, loaded at n by the first RF."""
+    """cmult with zero-volt probes at the conveyors' Y, X and Z pins, loaded at n by the first RF and the pole after it."""
     lines = []
     core_p, core_m = ports("vcii_p.sp", "vcii_p_core"), ports("vcii_m.sp", "vcii_m_core")
     probes = {"xin": (core_p, {"y": "pyin", "x": "pnn", "z": "pz"}),
@@ -228,7 +235,7 @@ def _multiplier_probed(code, vccd):
             "ib_in": "ib_in", "ib_out": "ib_out", "vssa": "0"}
     pins.update({f"trim{i}": f"trim{i}" for i in range(4)})
     deck = place(lines, "m", pins)
-    deck += place(pick("ormcap.sp", "ormcap_core", r"xrf1_\d|xcf1[a-z]|cw_n1"), "f",
+    deck += place(pick("ormcap.sp", "ormcap_core", r"xrf1_\d|xcf1[a-z]|cw_n1|xrp1_\d|xcp1[a-z]|cw_p1"), "f",
                   {"in": "m_ld", "n1": "m_n", "vssa": "0"})
     deck += [f"vld m_ld 0 dc {VCM} ac 0",
              "iinn 0 m_nn dc 0 ac 0", "iinz 0 m_z dc 0 ac 0"]
@@ -251,16 +258,35 @@ def _quiet_conveyors():
     return deck
 
 
-def _buffers():
-    """ota_buf into the second RF, adc_drv into the sampler, as in the channel."""
+def gate_standin(length, node_in, node_cs):
+    """The sampler while it tracks: its four MIM units, with the closed gate as GATE_UNITS poly resistors.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so
+    no .noise run may hold a closed gate (notes/sampler-noise-nan.md)."""
+    placed = place(pick("sampler.sp", "sampler", r"xcs\d+"), f"s{node_cs}",
+                   {"cs": node_cs, "vssa": "0"})
+    placed += [f"xron{unit}_{node_cs} {node_in} {node_cs} 0 sky130_fd_pr__res_high_po w={GATE_WIDTH} l={length:.4f}"
+               for unit in range(GATE_UNITS)]
+    return placed
+
+
+def _buffers(gate_length=None):
+    """ota_buf into the second RF, adc_drv into the sampler, as in the channel.
+
+    With gate_length, the sampler tracks through its stand-in, for the
+    driver's noise."""
     deck = [f"vob ob_in 0 dc {VCM} ac 0", "xob ob_in ob_out ib_buf vdda 0 ota_buf"]
     deck += place(pick("ormcap.sp", "ormcap_core", r"xrf2_\d|xcf2[a-z]|cw_b1"), "g",
                   {"b1": "ob_out", "n2": "ob_n", "vssa": "0"})
+    # ota_buf's noise is a few tenths of a percent of the noise at cs, so
     # the multiplier at n2 stands as its nominal 80 pF, as in ota_noise
     deck += ["cob ob_n vcm 80p",
              f"vdr dr_in 0 dc {VCM} ac 0", "xdr dr_in dr_out ib_drv vdda 0 adc_drv"]
     deck += place(pick("ormcap.sp", "ormcap_core", r"cw_out"), "h", {"out": "dr_out", "vssa": "0"})
-    deck += ["vsm smsrc 0 {vdd}", "rsm smsrc dr_samp 50", "xsm dr_out dr_cs dr_samp vdda 0 sampler"]
+    if gate_length is None:
+        deck += ["vsm smsrc 0 {vdd}", "rsm smsrc dr_samp 50", "xsm dr_out dr_cs dr_samp vdda 0 sampler"]
+    else:
+        deck += gate_standin(gate_length, "dr_out", "dr_cs")
     return deck
 
 
@@ -271,12 +297,12 @@ NOISE_RUNS = (("ix_in", "v(qix)"), ("vy_in", "v(qyin)"), ("vz_in", "v(qz)"),
               ("ix_out", "v(qixo)"), ("vy_out", "v(qyout)"), ("vz_out", "v(qzo)"), ("ota", "v(ob_out)"))
 
 
-def blocks(work, head, netlist, code, vccd):
-    deck = [f"* model blocks\n{head}\n.include {netlist}",
-            "vdd vdda 0 {vdd}", f"vvcm vcmsrc 0 {VCM}", "rvcm vcmsrc vcm 10", "iref vdda iref 10u",
-            "xbias iref ib_buf ib_drv ib_in ib_out ib_inq ib_outq vdda 0 bias_tree",
-            "vnz nzin 0 dc 0 ac 1", "rnz nzin 0 1k"]
-    deck += _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers()
+def blocks(work, head, netlist, code, vccd, gate_length):
+    top = [f"* model blocks\n{head}\n.include {netlist}",
+           "vdd vdda 0 {vdd}", f"vvcm vcmsrc 0 {VCM}", "rvcm vcmsrc vcm 10", "iref vdda iref 10u",
+           "xbias iref ib_buf ib_drv ib_in ib_out ib_inq ib_outq vdda 0 bias_tree",
+           "vnz nzin 0 dc 0 ac 1", "rnz nzin 0 1k"]
+    deck = top + _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers()
 
     control = [".control", "set filetype=binary", "set appendwrite"]
     for source in PORT_RUNS:
@@ -284,19 +310,23 @@ def blocks(work, head, netlist, code, vccd):
                     f"alter {source} acmag=0"]
     control += ["alter vob acmag=1", f"ac {SWEEP}", "write buffers.raw v(ob_out) i(vob)", "alter vob acmag=0",
                 "alter vdr acmag=1", f"ac {SWEEP}", "write buffers.raw v(dr_out) v(dr_cs) i(vdr)",
-                "alter vdr acmag=0"]
+                "alter vsm dc=0", f"ac {SWEEP}", "write buffers.raw v(dr_out)", "alter vdr acmag=0"]
     for _, output in NOISE_RUNS:
         control += [f"noise {output} vnz {SWEEP}", "setplot previous", "write noise.raw onoise_spectrum"]
-    # the sampler holds for the driver's noise: a fully-on switch reads negative noise
-    control += ["alter vsm dc=0", f"noise v(dr_out) vnz {SWEEP}", "setplot previous",
-                "write noise.raw onoise_spectrum"]
     control += [".endc", ".end", ""]
-    for name in ("ports.raw", "buffers.raw", "noise.raw"):
+
+    # the driver's noise while the sampler tracks, through the gate's stand-in
+    tracking = top + _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers(gate_length)
+    tracking += [".control", "set filetype=binary", f"noise v(dr_out) vnz {SWEEP}", "setplot previous",
+                 "write drv_noise.raw onoise_spectrum", ".endc", ".end", ""]
+
+    for name in ("ports.raw", "buffers.raw", "noise.raw", "drv_noise.raw"):
         (work / name).unlink(missing_ok=True)
     trim.run(work, "blocks", "\n".join(deck + control))
+    trim.run(work, "blocks_tracking", "\n".join(tracking))
 
-    return (plots(work / "ports.raw", len(PORT_RUNS)), plots(work / "buffers.raw", 2),
-            plots(work / "noise.raw", len(NOISE_RUNS) + 1))
+    return (plots(work / "ports.raw", len(PORT_RUNS)), plots(work / "buffers.raw", 3),
+            plots(work / "noise.raw", len(NOISE_RUNS)) + plots(work / "drv_noise.raw", 1))
 
 
 # ================================================================
@@ -357,7 +387,8 @@ def conveyors(port_plots, noise_plots):
             r_x=1 / np.mean(y_x.real[low]),
             c_x=float(np.mean(y_x.imag[high] / omega[high])),
             r_y=float(np.mean(z_y.real[low])),
-            r_z=float(np.mean(z_z.real[low])))
+            r_z=float(np.mean(z_z.real[low])),
+            measured=Sweep(f"{name} ports", freq, z_y=z_y, y_x=y_x, z_z=z_z))
 
     xin = conveyor("xin", beta_in, alpha_in, y_x_in, z_y_in, z_z_in,
                    noise["vy_in"], noise["ix_in"], noise["vz_in"])
@@ -368,24 +399,27 @@ def conveyors(port_plots, noise_plots):
 
 
 def buffers(buffer_plots, noise_plots, freq):
-    ota, drv = buffer_plots
-    for plot in (ota, drv):
+    ota, drv, drv_open = buffer_plots
+    for plot in (ota, drv, drv_open):
         if len(plot.scale) != len(freq) or not np.allclose(plot.scale.real, freq):
             raise trim.RunError("buffer sweeps differ in frequency from the ports")
     # a 1 V source drives each input, so its current gives the input admittance
     ota_buffer = Buffer(Sweep("ota_buf", freq, gain=ota["v(ob_out)"], y_in=-ota["i(vob)"],
                               noise=noise_plots[len(NOISE_RUNS) - 1]["onoise_spectrum"].real))
     drv_buffer = Buffer(Sweep("adc_drv", freq, gain=drv["v(dr_out)"], y_in=-drv["i(vdr)"],
+                              gain_open=drv_open["v(dr_out)"],
                               noise=noise_plots[len(NOISE_RUNS)]["onoise_spectrum"].real))
     sampler = Sweep("sampler", freq, h=drv["v(dr_cs)"] / drv["v(dr_out)"])
     return ota_buffer, drv_buffer, sampler
 
 
-def channel(work, head, netlist, code, vccd, temp):
-    """The model's channel at this corner and code, and the figures it was built from."""
+def channel(work, head, netlist, code, vccd, temp, gate_length):
+    """The model's channel at this corner and code, and the figures it was built from.
+
+    gate_length is the length of each unit of the closed gate's stand-in."""
     values = passives(work, head, code, vccd)
     layout = layout_caps(netlist)
-    port_plots, buffer_plots, noise_plots = blocks(work, head, netlist, code, vccd)
+    port_plots, buffer_plots, noise_plots = blocks(work, head, netlist, code, vccd, gate_length)
     xin, xout, freq = conveyors(port_plots, noise_plots[:len(NOISE_RUNS)])
     ota, drv, sampler = buffers(buffer_plots, noise_plots, freq)
 
@@ -399,6 +433,7 @@ def channel(work, head, netlist, code, vccd, temp):
 
     try:
         built = Channel(r_source=R_SOURCE, first=section(1, "cw1"), second=section(2, "cw2"),
+                        pole=Pole(r_pole=values["rp1"], c_pole=values["cp1"]),
                         ota=ota, drv=drv, sampler=sampler, c_sample=values["cs"], temp_k=temp + 273.15)
     except ModelError as error:
         raise trim.RunError(f"model parameters: {error}")

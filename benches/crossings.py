@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 BENCHES = ["ch", "cmult_loop", "vcii_loop", "ota_loop", "drv_loop", "drv_settle", "samp_ron", "bias_check"]
 SHOWN = {
-    "ch": ["code", "f3db_khz", "gain_db", "att500k_db", "att5m_db", "vn_uv"],
+    "ch": ["code", "f3db_khz", "gain_db", "att500k_db", "att5m_db", "stop_db", "image_db", "vn_uv"],
     "cmult_loop": ["pm_deg"],
     "vcii_loop": ["pm_deg"],
     "ota_loop": ["pm_deg"],

@@ -4,8 +4,11 @@
 # ----------------------------------------------------------------
 """Builds the model from block simulations at the corner, at the code
 that the trim search gives the transistors, and compares its -3 dB
-corner with the transistor channel's at that code. Then runs the
-sampled 12-bit records."""
+corner and its attenuation at 1, 2 and 5 MHz with the transistor
+channel's at that code. Then runs the sampled 12-bit records, and holds
+their SNR against the transistors' estimate on the sampling capacitor
+(benches/cs_noise.py). Both SNRs are estimates from .noise, because
+ngspice has no periodic noise analysis."""
 import json
 import os
 import pickle
@@ -20,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
 import ch  # noqa: E402
+import cs_noise  # noqa: E402
 import trim  # noqa: E402
 from meas import noise, raw, response  # noqa: E402
 from model import ModelError, channel, record  # noqa: E402
@@ -33,6 +37,9 @@ FULL_SCALE = 0.5                 # 1 Vpp about the middle of the span
 MIDDLE = 1.7
 ALIAS_AMPLITUDE = 0.5
 ALIAS_TONES = {"alias1m_dbfs": 1, "alias5m_dbfs": 5}
+
+# ---- attenuation held against the transistors ---------------------
+STOPBAND = {"att1m_db": 1e6, "att2m_db": 2e6, "att5m_db": 5e6}
 
 
 def tone_hz(cycles, count=COUNT):
@@ -67,6 +74,7 @@ def records(built, freq, count=COUNT, seed=SEED):
     tone_cycles = cycles(TONE_CYCLES, count)
     full = sampled(built, freq, [(tone_hz(tone_cycles, count), FULL_SCALE)], count, rng)
     figures["snr_db"] = record.snr_db(full, tone_cycles)
+    figures["sinad_db"] = record.sinad_db(full, tone_cycles)
 
     for name, multiple in ALIAS_TONES.items():
         hz = multiple * record.RATE + tone_hz(cycles(ALIAS_CYCLES, count), count)
@@ -83,9 +91,18 @@ def model_figures(built, freq):
         "f3db_khz": response.corner_hz(freq, at_out, reference_hz=10) / 1e3,
         "vn_uv": noise.integrated_rms(freq, density, 10, 100e3) * 1e6,
         "att500k_db": response.attenuation_db(freq, at_out, 500e3, 10),
-        "att1m_db": response.attenuation_db(freq, at_out, 1e6, 10),
-        "att5m_db": response.attenuation_db(freq, at_out, 5e6, 10),
+        **{name: response.attenuation_db(freq, at_out, hz, 10) for name, hz in STOPBAND.items()},
     }
+
+
+def stopband(work, head, netlist, code, vccd, transistors):
+    """The transistors' attenuation at STOPBAND, from ch.measure where it gives it, else from a .ac run here."""
+    missing = [name for name in STOPBAND if name not in transistors]
+    if not missing:
+        return {name: transistors[name] for name in STOPBAND}
+    freq, out = ch.sweep(work, head, netlist, code, vccd, "attenuation", "attenuation.raw", "ac dec 40 10 10meg")
+    found = {name: response.attenuation_db(freq, out, STOPBAND[name], 10) for name in missing}
+    return {name: transistors.get(name, found.get(name)) for name in STOPBAND}
 
 
 def main():
@@ -97,8 +114,10 @@ def main():
 
     code, _ = trim.search(work, base, netlist)
     head = trim.header(base)
-    built, freq, summary = blocks.channel(work, head, netlist, code, vccd, temp)
+    at_cs, _, _ = cs_noise.measure(work, head, netlist, code, vccd)
+    built, freq, summary = blocks.channel(work, head, netlist, code, vccd, temp, at_cs["gate_length_um"])
     transistors = ch.measure(work, head, netlist, code, vccd)
+    attenuation = stopband(work, head, netlist, code, vccd, transistors)
     figures = model_figures(built, freq)
     figures.update(records(built, freq))
 
@@ -115,8 +134,20 @@ def main():
     print(f"f3db_ch_khz = {transistors['f3db_khz']:.4f}")
     print(f"vn_uv = {figures['vn_uv']:.4f}")
     print(f"vn_ch_uv = {transistors['vn_uv']:.4f}")
-    for name in ("att500k_db", "att1m_db", "att5m_db", "snr_db", *ALIAS_TONES):
+    for name in ("att500k_db", *STOPBAND, "snr_db", "sinad_db", *ALIAS_TONES):
         print(f"{name} = {figures[name]:.4f}")
+
+    # transistors beside the model
+    print(f"snr_cs_db = {at_cs['snr_cs_db']:.4f}")
+    print(f"snr_err_db = {abs(figures['snr_db'] - at_cs['snr_cs_db']):.4f}")
+    errors = {}
+    for name, value in attenuation.items():
+        stem = name.removesuffix("_db")
+        errors[f"{stem}_err_db"] = abs(figures[name] - value)
+        print(f"{stem}_ch_db = {value:.4f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.4f}")
+    print(f"att_err_db = {max(errors.values()):.4f}")
 
 
 if __name__ == "__main__":

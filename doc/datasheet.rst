@@ -359,7 +359,8 @@ res_high_po with temperature (about +2.9 % at -40 C and -3.2 % at 85 C)
 and half a trim step are the fixed part of that budget.
 
 The trim register passes its self-checking testbench and its reset
-test in Icarus and the PDK's stock OpenROAD flow (sky130hd), as the
+test in Icarus and the stock OpenROAD flow scripts on the sky130hd
+standard-cell platform, as the
 following table shows. In the start-up bench the register itself
 drives the trim pins through ngspice's d_cosim, so the channel powers
 up on code 5 and takes the process's code from a write at 15 us.

@@ -78,6 +78,28 @@ def response(run, title):
            "frequency (Hz)", "gain (dB)")
 
 
+# ---- stopband and the converter's image bands ---------------------
+def stopband(run, title):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for image in range(1, 11):
+        axis.axvspan(image * 1e6 - 20e3, image * 1e6 + 20e3, color="0.85", linewidth=0)
+    for corner in CORNERS:
+        ac = raw.plot(bench_file(run, "ch", corner, "ac.raw"), "AC")
+        dense = raw.read(bench_file(run, "ch", corner, "stop.raw"))[0]
+        reference = np.abs(ac["v(out)"][0])
+        low = (ac.scale.real >= 10e3) & (ac.scale.real < dense.scale.real[0])
+        freq = np.concatenate([ac.scale.real[low], dense.scale.real])
+        out = np.concatenate([np.abs(ac["v(out)"][low]), np.abs(dense["v(out)"])])
+        axis.semilogx(freq, 20 * np.log10(reference / out), STYLE[corner],
+                      label=f"{corner}, code {code_of(run, 'ch', corner)}")
+    axis.axhline(40, color="grey", linewidth=0.8)
+    axis.set_xlim(10e3, 10.02e6)
+    axis.set_ylim(-5, 120)
+    finish(figure, axis, "stopband.png",
+           f"Attenuation, image bands of 1 MS/s shaded, extracted multiplier ({title})",
+           "frequency (Hz)", "attenuation (dB)")
+
+
 # ---- output noise density -----------------------------------------
 def noise(run, title):
     figure, axis = plt.subplots(figsize=SIZE)
@@ -132,7 +154,7 @@ def main(argv):
     if len(argv) != 3:
         sys.exit(__doc__)
     run, title = Path(argv[1]), f"run {argv[2]}"
-    for draw in (response, noise, spectrum, settling):
+    for draw in (response, stopband, noise, spectrum, settling):
         draw(run, title)
 
 

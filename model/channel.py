@@ -36,13 +36,34 @@ class Section:
 @dataclass
 class Buffer:
     """A unity-gain stage as measured with its load: gain A(f), input
-    admittance and output noise for a quiet input (V/rtHz)."""
+    admittance and output noise for a quiet input (V/rtHz).
 
-    sweep: Sweep        # gain, y_in (complex), noise (real)
+    The driver's load is the sampler, which tracks or holds. Its gain
+    and noise are taken while it tracks, and where the sweep also holds
+    gain_open, that is its gain while the gate is open."""
+
+    sweep: Sweep        # gain, y_in (complex), noise (real), gain_open (complex)
 
     def __post_init__(self):
         for key in ("gain", "y_in", "noise"):
             self.sweep.at(key, self.sweep.freq[:1])
+
+    def gain(self, freq, gate_open=False):
+        if gate_open and "gain_open" in self.sweep.series:
+            return self.sweep.at("gain_open", freq)
+        return self.sweep.at("gain", freq)
+
+
+@dataclass
+class Pole:
+    """r_pole from n1 into c_pole to vssa, at the input of ota_buf."""
+
+    r_pole: float
+    c_pole: float
+
+    def __post_init__(self):
+        self.r_pole = value("r_pole", self.r_pole)
+        self.c_pole = value("c_pole", self.c_pole)
 
 
 @dataclass
@@ -55,12 +76,24 @@ class Channel:
     sampler: Sweep      # h: cs / out with the switch closed
     c_sample: float
     temp_k: float
+    pole: Pole = None
 
     def __post_init__(self):
         self.r_source = value("r_source", self.r_source, positive=False)
         self.c_sample = value("c_sample", self.c_sample)
         self.temp_k = value("temp_k", self.temp_k)
         self.sampler.at("h", self.sampler.freq[:1])
+
+
+def pole_terms(channel, freq):
+    """Admittance that the pole and ota_buf put at n1, and the gain from n1 to ota_buf's input.
+
+    Z_p = 1/(sC_pole + Y_in,ota), Y_n1 = 1/(R_pole + Z_p), gain = Z_p/(R_pole + Z_p)."""
+    y_ota = channel.ota.sweep.at("y_in", freq)
+    if channel.pole is None:
+        return y_ota, np.ones(np.shape(freq), dtype=complex)
+    z_p = 1 / (2j * np.pi * freq * channel.pole.c_pole + y_ota)
+    return 1 / (channel.pole.r_pole + z_p), z_p / (channel.pole.r_pole + z_p)
 
 
 def section_gains(section, freq, y_load, r_drive):
@@ -98,24 +131,33 @@ def _section_noise(section, freq, y_load, r_drive, temp_k):
 
 
 def response(channel, freq):
-    """Gains from the source to out and to the sampling capacitor."""
+    """Gains from the source to out while the sampler holds, and to the sampling capacitor while it tracks."""
     freq = np.asarray(freq, dtype=float)
-    first, _, _ = section_gains(channel.first, freq, channel.ota.sweep.at("y_in", freq), channel.r_source)
+    y_n1, to_ota = pole_terms(channel, freq)
+    first, _, _ = section_gains(channel.first, freq, y_n1, channel.r_source)
     second, _, _ = section_gains(channel.second, freq, channel.drv.sweep.at("y_in", freq), 0.0)
-    out = first * channel.ota.sweep.at("gain", freq) * second * channel.drv.sweep.at("gain", freq)
-    return out, out * channel.sampler.at("h", freq)
+    at_n2 = first * to_ota * channel.ota.gain(freq) * second
+    out = at_n2 * channel.drv.gain(freq, gate_open=True)
+    return out, at_n2 * channel.drv.gain(freq) * channel.sampler.at("h", freq)
 
 
 def output_noise(channel, freq):
-    """Density (V^2/Hz) at out, each source carried by its own transfer."""
+    """Density (V^2/Hz) at out while the sampler tracks, each source carried by its own transfer."""
     freq = np.asarray(freq, dtype=float)
-    ota_gain = channel.ota.sweep.at("gain", freq)
-    drv_gain = channel.drv.sweep.at("gain", freq)
-    at_n1, _ = _section_noise(channel.first, freq, channel.ota.sweep.at("y_in", freq),
-                              channel.r_source, channel.temp_k)
+    ota_gain = channel.ota.gain(freq)
+    drv_gain = channel.drv.gain(freq)
+    y_n1, to_ota = pole_terms(channel, freq)
+    at_n1, _ = _section_noise(channel.first, freq, y_n1, channel.r_source, channel.temp_k)
+    at_ota = at_n1 * np.abs(to_ota) ** 2
+    if channel.pole is not None:
+        # r_pole's own noise, in series between n1 (without the pole) and Z_p
+        _, z_n1, _ = section_gains(channel.first, freq, 0.0, channel.r_source)
+        z_p = 1 / (2j * np.pi * freq * channel.pole.c_pole + channel.ota.sweep.at("y_in", freq))
+        at_ota = at_ota + (4 * BOLTZMANN * channel.temp_k * channel.pole.r_pole
+                           * np.abs(z_p / (z_n1 + channel.pole.r_pole + z_p)) ** 2)
     at_n2, second = _section_noise(channel.second, freq, channel.drv.sweep.at("y_in", freq),
                                    0.0, channel.temp_k)
-    at_b1 = at_n1 * np.abs(ota_gain) ** 2 + channel.ota.sweep.at("noise", freq) ** 2
+    at_b1 = at_ota * np.abs(ota_gain) ** 2 + channel.ota.sweep.at("noise", freq) ** 2
     at_n2 = at_n2 + at_b1 * np.abs(second) ** 2
     return at_n2 * np.abs(drv_gain) ** 2 + channel.drv.sweep.at("noise", freq) ** 2
 

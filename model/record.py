@@ -9,6 +9,7 @@ BITS = 12
 LOW = 1.2
 HIGH = 2.2
 RATE = 1e6
+HARMONICS = 9
 
 
 def quantise(volts, bits=BITS, low=LOW, high=HIGH):
@@ -72,14 +73,38 @@ def spectrum(record):
     return np.abs(np.fft.rfft(record - record.mean())) * 2 / record.size
 
 
-def snr_db(record, cycles):
-    """Tone power against all else but DC, from a coherent record holding cycles of it."""
+def _tone_power(record, cycles):
     amplitude = spectrum(record)
     if not 0 < cycles < amplitude.size - 1:
         raise ModelError(f"{cycles} cycles lie outside the record's bins")
     power = amplitude ** 2 / 2
     power[-1] /= 2
+    return power
+
+
+def sinad_db(record, cycles):
+    """Tone power against all else but DC, from a coherent record holding cycles of it."""
+    power = _tone_power(record, cycles)
     noise = power[1:].sum() - power[cycles]
+    if noise <= 0:
+        raise ModelError("record holds no noise beside its tone")
+    return float(10 * np.log10(power[cycles] / noise))
+
+
+def snr_db(record, cycles, harmonics=HARMONICS):
+    """Tone power against noise alone.
+
+    The bins of DC, the tone and its harmonics 2 to harmonics + 1, where
+    they fold, are left out, and the noise in the other bins is scaled
+    to the whole band."""
+    power = _tone_power(record, cycles)
+    count = np.asarray(record).size
+    skipped = {0, cycles}
+    for order in range(2, harmonics + 2):
+        index = order * cycles % count
+        skipped.add(min(index, count - index))
+    kept = [index for index in range(power.size) if index not in skipped]
+    noise = power[kept].sum() * (power.size - 1) / len(kept)
     if noise <= 0:
         raise ModelError("record holds no noise beside its tone")
     return float(10 * np.log10(power[cycles] / noise))

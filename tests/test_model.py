@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from meas import response
-from model import ModelError, channel, cmult, record
+from model import ModelError, channel, cmult, record, vcii
 from model.grid import Sweep
 from model.vcii import Conveyor
 
@@ -155,7 +155,7 @@ def test_folded_noise_holds_every_image():
     density = np.full(freq.size, 1e-14)
     bins, folded = record.folded_density(freq, density, count)
     samples = record.noise_record(bins, folded, count, np.random.default_rng(1))
-    # three one-sided images of 500 kHz each
+    # white to 3 MHz: six Nyquist zones of 500 kHz fold onto the record
     assert np.var(samples) == pytest.approx(1e-14 * 3 * record.RATE, rel=0.1)
 
 
@@ -195,3 +195,40 @@ def test_layout_without_the_multiplier_fails(tmp_path):
 def test_device_lines_are_placed():
     placed = blocks.place(["xr2_1 z r2_1 vssa sky130_fd_pr__res_high_po_0p35 l=11.6"], "q", {"z": "qz", "vssa": "0"})
     assert placed == ["xq_r2_1 qz q_r2_1 0 sky130_fd_pr__res_high_po_0p35 l=11.6"]
+
+
+def test_snr_leaves_out_harmonics_that_sinad_holds():
+    count, cycles = 8192, 83
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    noise = np.random.default_rng(7).standard_normal(count) * 1e-4
+    # third harmonic 40 dB down, noise 71 dB below a 0.5 V tone
+    samples = 1.7 + 0.5 * np.sin(phase) + 5e-3 * np.sin(3 * phase) + noise
+    tone, harmonic, floor = 0.5 ** 2 / 2, 5e-3 ** 2 / 2, 1e-8
+    assert record.snr_db(samples, cycles) == pytest.approx(10 * np.log10(tone / floor), abs=0.2)
+    assert record.sinad_db(samples, cycles) == pytest.approx(10 * np.log10(tone / (floor + harmonic)), abs=0.2)
+
+
+def test_harmonic_that_folds_is_left_out():
+    count, cycles = 1024, 301
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    noise = np.random.default_rng(3).standard_normal(count) * 1e-4
+    samples = 0.5 * np.sin(phase) + 5e-3 * np.sin(2 * phase) + noise
+    # 2 x 301 folds to bin 422
+    assert record.snr_db(samples, cycles) == pytest.approx(10 * np.log10(0.125 / 1e-8), abs=0.4)
+
+
+def test_pole_before_the_buffer_is_a_single_rc():
+    built = ideal_channel(section(80e-12), section(80e-12))
+    built.pole = channel.Pole(r_pole=64e3, c_pole=10e-12)
+    s = 2j * np.pi * FREQ
+    y_n1, to_ota = channel.pole_terms(built, FREQ)
+    assert np.allclose(to_ota, 1 / (1 + s * 64e3 * 10e-12), rtol=1e-9)
+    assert np.allclose(y_n1, s * 10e-12 / (1 + s * 64e3 * 10e-12), rtol=1e-9)
+
+
+def test_measured_ports_replace_the_resistive_ones():
+    z_y = np.full(FREQ.size, 2e3 + 5e3j)
+    measured = Sweep("ports", FREQ, z_y=z_y, y_x=np.full(FREQ.size, 1e-6 + 0j), z_z=np.zeros(FREQ.size, dtype=complex))
+    plain, reactive = conveyor(r_y=2e3), conveyor(r_y=2e3, measured=measured)
+    assert np.allclose(vcii.ports(plain, FREQ).z_y, 2e3)
+    assert np.allclose(vcii.ports(reactive, FREQ).z_y, 2e3 + 5e3j)

@@ -38,3 +38,49 @@ def test_density_with_nan_fails():
     density[100] = np.nan
     with pytest.raises(noise.MeasureError):
         noise.integrated_rms(FREQ, density, 10, 100e3)
+
+
+def test_density_with_inf_fails():
+    density = np.full_like(FREQ, 10e-9)
+    density[100] = np.inf
+    with pytest.raises(noise.MeasureError):
+        noise.integrated_rms(FREQ, density, 10, 100e3)
+
+
+def test_swapped_band_fails():
+    density = np.full_like(FREQ, 10e-9)
+    with pytest.raises(noise.MeasureError):
+        noise.integrated_rms(FREQ, density, 100e3, 10)
+
+
+def test_band_between_two_points_fails():
+    sparse = np.geomspace(1, 1e6, 7)
+    with pytest.raises(noise.MeasureError):
+        noise.integrated_rms(sparse, np.full(7, 1e-9), 20, 80)
+
+
+# ================================================================
+# Whole sweep
+# ================================================================
+
+def test_whole_sweep_of_a_single_pole():
+    freq = np.geomspace(10, 10e9, 361)
+    corner = 200e6
+    density = 1e-9 / np.sqrt(1 + (freq / corner) ** 2)
+    power = 1e-18 * corner * (np.arctan(freq[-1] / corner) - np.arctan(freq[0] / corner))
+    assert noise.sweep_rms(freq, density) == pytest.approx(np.sqrt(power), rel=5e-3)
+
+
+def test_sweep_ending_before_the_roll_off_fails():
+    freq = np.geomspace(10, 1e9, 321)
+    density = 1e-9 / np.sqrt(1 + (freq / 200e6) ** 2)
+    with pytest.raises(noise.MeasureError):
+        noise.sweep_rms(freq, density)
+
+
+def test_whole_sweep_with_nan_fails():
+    freq = np.geomspace(10, 10e9, 361)
+    density = 1e-9 / np.sqrt(1 + (freq / 200e6) ** 2)
+    density[-3] = np.nan
+    with pytest.raises(noise.MeasureError):
+        noise.sweep_rms(freq, density)

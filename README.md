@@ -7,15 +7,17 @@ ormcap is the anti-aliasing filter and driver in front of the 12-bit SAR convert
 The signal path is shown below. The multipliers return to vcm, so each synthesised capacitor sits between its filter node and vcm.
 
 ```
-            RF 2 x 32k            ota_buf            RF 2 x 32k            adc_drv
- in ──/\/\─┬─/\/\──┬── n1 ──────[+ x1 ]── b1 ──/\/\─┬─/\/\──┬── n2 ──────[+ x1 ]── out ──┤TG├── cs
-         10 pF     │                              10 pF     │                            samp │  5 pF
-                 cmult (80 pF to vcm)                     cmult (80 pF to vcm)               (sampler)
- trim[3:0] ────────┴────────────────────────────────────────┘
+            RF 2 x 32k            64k         ota_buf            RF 2 x 32k            adc_drv
+ in ──/\/\─┬─/\/\──┬── n1 ──/\/\──┬──[+ x1 ]── b1 ──/\/\─┬─/\/\──┬── n2 ──────[+ x1 ]── out ──┤TG├── cs
+         10 pF     │            10 pF                    10 pF     │                            samp │  5 pF
+                 cmult (80 pF to vcm)                            cmult (80 pF to vcm)               (sampler)
+ trim[3:0] ────────┴───────────────────────────────────────────────┘
  iref ── bias_tree ── every block
 ```
 
-Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (four units of 12.5 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 20 + 2·code units of R2/4, so k = R3/R2 runs from 5.0 to 12.5 in steps of 0.5 over the trim code. CN (0.54 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.96 pF of MIM.
+Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (four units of 12.5 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + R3/R2). R3 is 16 + 2·code units of R2/4, so k = R3/R2 runs from 4.0 to 11.5 in steps of 0.5 over the trim code. CN (0.54 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.96 pF of MIM.
+
+Above about 1 MHz the multiplier is no longer a capacitor. Its admittance turns inductive from about 0.7 to 3 MHz and falls to a few percent of that of 80 pF, so a 64 kOhm and 10 pF pole (250 kHz) between n1 and ota_buf holds the stopband where a 1 MS/s converter folds tones into the band (notes/ormcap-stopband-dip.md). Its capacitor adds to the load at n1 in band, and the trim range is centred with it.
 
 ## 2 Ports
 

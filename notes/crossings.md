@@ -53,3 +53,23 @@ The results of run X2 are listed in the following table. Every row of the specif
 | ss_3v6_m40 | 1 | 20.415 | 42.215 | 66.099 | 51.622 | 73.41 | 49.16 | 65.59 | 63.74 | 58.98 |
 | sf | 4 | 20.393 | 41.587 | 59.935 | 61.056 | 62.59 | 60.68 | 92.15 | 64.88 | 62.55 |
 | fs | 4 | 20.415 | 41.529 | 60.008 | 61.264 | 62.77 | 61.32 | 90.83 | 64.16 | 62.33 |
+
+
+## 3. Run X3, after the stopband pole
+
+Run X3 is `make crossings` on commit bdf3c68, with the 64 kOhm and 10 pF pole before ota_buf, R3 on 16 fixed units and ota_buf's 3.4 kOhm nulling resistor. Its results are listed in the following table. Every row of the specification held at every crossing, and no run failed. The stopband held at least 46.21 dB (ss_low_3v6_m40) and the image bands at least 50.79 dB (ss_low_3v0_85). The least loop margin was 47.1 degrees (conveyors, ff_high_3v6_m40), the corner after trim lay between 19.32 and 21.28 kHz, and only the 60 uV stretch row of the noise was exceeded, at seven crossings (at most 73.6 uV).
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | Stopband (dB) | Image bands (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.779 | 46.834 | 46.281 | 53.313 | 57.95 | 57.67 | 52.56 | 90.22 | 61.55 | 40.99 |
+| ss_low_3v0_85 | 11 | 19.575 | 47.46 | 46.97 | 50.786 | 72.492 | 47.6 | 51.37 | 82.71 | 63.99 | 60.74 |
+| ss_low_3v6_m40 | 11 | 20.925 | 46.766 | 46.21 | 53.387 | 59.096 | 62.2 | 53.84 | 90.93 | 61.25 | 69.55 |
+| ss_low_3v6_85 | 11 | 19.707 | 47.458 | 46.962 | 52.285 | 73.615 | 51.93 | 52.81 | 83.26 | 64.04 | 60.81 |
+| ff_high_3v0_m40 | 1 | 20.526 | 50.435 | 49.81 | 59.098 | 48.756 | 74.36 | 53.41 | 110.68 | 64.67 | 62.93 |
+| ff_high_3v0_85 | 1 | 19.324 | 50.782 | 50.23 | 58.091 | 61.134 | 67.09 | 64.72 | 100.39 | 67.01 | 80.22 |
+| ff_high_3v6_m40 | 1 | 20.538 | 50.488 | 49.86 | 59.315 | 49.599 | 76.73 | 47.1 | 111.28 | 64.6 | 60.79 |
+| ff_high_3v6_85 | 1 | 19.334 | 50.919 | 50.362 | 58.45 | 62.017 | 69.42 | 61.55 | 100.89 | 67.21 | 77.65 |
+| ff_3v0_85 | 10 | 19.722 | 47.121 | 46.648 | 51.587 | 70.484 | 52.28 | 53.55 | 84.18 | 64.81 | 62.3 |
+| ss_3v6_m40 | 1 | 21.279 | 50.344 | 49.689 | 59.386 | 50.571 | 74.51 | 49.78 | 109.85 | 63.74 | 59.15 |
+| sf | 5 | 20.081 | 48.941 | 48.394 | 55.384 | 60.17 | 63.79 | 60.47 | 95.18 | 64.88 | 62.71 |
+| fs | 5 | 20.094 | 48.891 | 48.344 | 55.334 | 60.384 | 63.96 | 61.2 | 96.08 | 64.16 | 62.48 |
