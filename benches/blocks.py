@@ -2,8 +2,12 @@
 # benches/blocks.py  block simulations that feed the model
 # ----------------------------------------------------------------
 """Every passive, port, gain and noise density of the model is simulated
-here at the bench's corner, from the device lines of the cell files
-themselves, so that an edit to a cell moves the model."""
+here at the bench's corner. Passives, noise and the buffers come from
+the device lines of the cell files themselves, so that an edit to a
+cell moves the model. The conveyors' ports and gains come from the
+drawn multiplier in the bench's netlist, cut at the conveyors' pins,
+because the coupling inside the drawn conveyors moves the multiplier
+above the band; `make layout` draws it from the same cell files."""
 import re
 from pathlib import Path
 
@@ -185,7 +189,10 @@ def passives(work, head, code, vccd):
 # ================================================================
 
 def layout_caps(netlist):
-    """Capacitance at n and N of the extracted cmult, split into what lies across C1 or CN and the rest."""
+    """Capacitance at n and N of the extracted cmult, split into what lies across C1 or CN and the rest.
+
+    Coupling to a conveyor's own nets (xin_, xout_) is left out, because
+    the port sweeps of the drawn conveyors already hold it."""
     text = Path(netlist).read_text()
     match = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
     if not match:
@@ -203,6 +210,8 @@ def layout_caps(netlist):
         for node, across, key in (("n", "c", "c1"), ("nn", "cnz", "cn")):
             if node in (a, b):
                 other = b if a == node else a
+                if other.startswith(("xin_", "xout_")):
+                    continue
                 totals[key if other == across else node] += farads
     return totals
 
@@ -211,22 +220,17 @@ def layout_caps(netlist):
 # Conveyor ports, noise and the buffers, biased by the bias tree
 # ================================================================
 
-def _multiplier_probed(code, vccd):
-    """cmult with zero-volt probes at the conveyors' Y, X and Z pins, loaded at n by the first RF and the pole after it."""
-    lines = []
-    core_p, core_m = ports("vcii_p.sp", "vcii_p_core"), ports("vcii_m.sp", "vcii_m_core")
-    probes = {"xin": (core_p, {"y": "pyin", "x": "pnn", "z": "pz"}),
-              "xout": (core_m, {"y": "pyout", "x": "pnx"})}
-    for line in body("cmult.sp", "cmult"):
-        tokens = line.split()
-        name = tokens[0].lower()
-        if name in probes:
-            order, swaps = probes.pop(name)
-            for port, node in swaps.items():
-                tokens[1 + order.index(port)] = node
-        lines.append(" ".join(tokens))
-    if probes:
-        raise trim.RunError(f"cmult.sp: no instance {', '.join(probes)}")
+def _multiplier_probed(code, vccd, netlist):
+    """The drawn cmult with zero-volt probes at the conveyors' Y, X and Z pins, loaded at n by the first RF and the pole after it.
+
+    The conveyors are taken as drawn and extracted, with the coupling
+    inside and between them, because above the band that coupling moves
+    the multiplier by several dB (notes/model-stopband-and-cs-noise.md)."""
+    return _multiplier_rest(_probe_drawn(_drawn_lines(netlist)), code, vccd)
+
+
+def _multiplier_rest(lines, code, vccd):
+    """The multiplier's lines placed, with the probes, the first RF and pole as its load, and the trim levels."""
     # currents into Y, into X and out of Z
     lines += ["viyin yin pyin 0", "vixin nn pnn 0", "vizin pz z 0", "viyout yout pyout 0", "vixout nx pnx 0"]
 
@@ -244,8 +248,92 @@ def _multiplier_probed(code, vccd):
     return deck
 
 
-def _quiet_conveyors():
-    """Each conveyor with Y open and X held at vcm, its X current read as a voltage (1 V/A)."""
+# pins of the conveyors inside the drawn multiplier, and the probe node on the conveyor's side
+DRAWN_PINS = {"yin": "pyin", "nn": "pnn", "z": "pz", "yout": "pyout", "nx": "pnx"}
+OUTSIDE = {"vdda", "vssa", "vcm", "ib_in", "ib_out", "0", "trim0", "trim1", "trim2", "trim3",
+           "n", "c", "cnz", "ys_in", "zs_in", "ys_out", "zs_out", "zo"}
+
+
+def _drawn_lines(netlist):
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
+    if not match:
+        raise trim.RunError(f"{netlist} holds no cmult subcircuit")
+    lines = []
+    for line in match.group(0).splitlines()[1:-1]:
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _probe_drawn(lines):
+    """Cut each conveyor pin of the drawn multiplier: terminals of the conveyor's devices move to the probe node.
+
+    A device on a pin belongs to the pin's conveyor if it is a transistor,
+    or if its other terminal reaches a net of that conveyor (xin_ or xout_)
+    through resistors alone, without passing a pin or a supply."""
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    parsed = []
+    for line in lines:
+        tokens = line.split()
+        slots = node_slots(tokens)
+        model = tokens[slots[-1] + 1].lower() if tokens[0][0].lower() == "x" else ""
+        nets = [tokens[i].lower() for i in slots]
+        parsed.append((tokens, slots, model, nets))
+        if "res" in model:
+            inner = [n for n in nets[:2] if n not in DRAWN_PINS and n not in OUTSIDE]
+            for a, b in zip(inner, inner[1:]):
+                parent[find(a)] = find(b)
+    owner = {}
+    for _, _, _, nets in parsed:
+        for n in nets:
+            if n.startswith("xin_"):
+                owner[find(n)] = "xin_"
+            elif n.startswith("xout_"):
+                owner[find(n)] = "xout_"
+    side = {"yin": "xin_", "nn": "xin_", "z": "xin_", "yout": "xout_", "nx": "xout_"}
+    out, moved, kept = [], set(), set()
+    for tokens, slots, model, nets in parsed:
+        pins = [n for n in nets if n in DRAWN_PINS]
+        if pins:
+            others = [n for n in nets if n not in DRAWN_PINS and n not in OUTSIDE]
+            for slot in slots:
+                node = tokens[slot].lower()
+                if node not in DRAWN_PINS:
+                    continue
+                if "fet" in model or any(owner.get(find(n)) == side[node] for n in others):
+                    tokens[slot] = DRAWN_PINS[node]
+                    moved.add(node)
+                else:
+                    kept.add(node)
+        out.append(" ".join(tokens))
+    # a pin that the cut leaves whole on one side was not found as drawn
+    for pin in DRAWN_PINS:
+        if pin not in moved or pin not in kept:
+            raise trim.RunError(f"drawn cmult: pin {pin} has no devices on the "
+                                f"{'conveyor' if pin not in moved else 'outer'} side")
+    return out
+
+
+def _quiet_conveyors(r_load):
+    """Each conveyor with Y open and X held at vcm, its X current read as a voltage (1 V/A).
+
+    xout also runs with its Y returned to vcm through a noiseless r_load,
+    as R2 returns it in the multiplier, so that the noise of its Y stage
+    reaches X together with X's own, correlated as they are in the loop."""
     deck = [instance("xqin", "vcii_p.sp", "vcii_p_core",
                      {"y": "qyin", "ys": "qyin", "x": "qxin", "z": "qz", "zs": "qz",
                       "vcm": "vcm", "ib": "ib_inq", "vdda": "vdda", "vssa": "0"}),
@@ -255,6 +343,11 @@ def _quiet_conveyors():
                       {"y": "qyout", "ys": "qyout", "x": "qxout", "z": "qzo", "zs": "qzo",
                        "vcm": "vcm", "ib": "ib_outq", "vdda": "vdda", "vssa": "0"}),
              f"vqxo qxout 0 {VCM}", "hqxo qixo 0 vqxo 1", "rqixo qixo 0 1meg"]
+    deck += [instance("xqoutl", "vcii_m.sp", "vcii_m_core",
+                      {"y": "qyoutl", "ys": "qyoutl", "x": "qxoutl", "z": "qzol", "zs": "qzol",
+                       "vcm": "vcm", "ib": "ib_outq", "vdda": "vdda", "vssa": "0"}),
+             f"rqyl qyoutl vcm {r_load:.6g} noisy=0",
+             f"vqxl qxoutl 0 {VCM}", "hqxl qixl 0 vqxl 1", "rqixl qixl 0 1meg"]
     return deck
 
 
@@ -294,15 +387,16 @@ PORT_RUNS = ("vld", "iinn", "iinz")
 PORT_VECTORS = ("v(m_n) v(m_yin) v(m_nn) v(m_z) v(m_yout) i(vm_iyin) i(vm_ixin) i(vm_izin) "
                 "i(vm_iyout) i(vm_ixout)")
 NOISE_RUNS = (("ix_in", "v(qix)"), ("vy_in", "v(qyin)"), ("vz_in", "v(qz)"),
-              ("ix_out", "v(qixo)"), ("vy_out", "v(qyout)"), ("vz_out", "v(qzo)"), ("ota", "v(ob_out)"))
+              ("ix_out", "v(qixo)"), ("vy_out", "v(qyout)"), ("vz_out", "v(qzo)"), ("ix_out_loaded", "v(qixl)"),
+              ("ota", "v(ob_out)"))
 
 
-def blocks(work, head, netlist, code, vccd, gate_length):
+def blocks(work, head, netlist, code, vccd, gate_length, r_load):
     top = [f"* model blocks\n{head}\n.include {netlist}",
            "vdd vdda 0 {vdd}", f"vvcm vcmsrc 0 {VCM}", "rvcm vcmsrc vcm 10", "iref vdda iref 10u",
            "xbias iref ib_buf ib_drv ib_in ib_out ib_inq ib_outq vdda 0 bias_tree",
            "vnz nzin 0 dc 0 ac 1", "rnz nzin 0 1k"]
-    deck = top + _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers()
+    deck = top + _multiplier_probed(code, vccd, netlist) + _quiet_conveyors(r_load) + _buffers()
 
     control = [".control", "set filetype=binary", "set appendwrite"]
     for source in PORT_RUNS:
@@ -316,7 +410,7 @@ def blocks(work, head, netlist, code, vccd, gate_length):
     control += [".endc", ".end", ""]
 
     # the driver's noise while the sampler tracks, through the gate's stand-in
-    tracking = top + _multiplier_probed(code, vccd) + _quiet_conveyors() + _buffers(gate_length)
+    tracking = top + _multiplier_probed(code, vccd, netlist) + _quiet_conveyors(r_load) + _buffers(gate_length)
     tracking += [".control", "set filetype=binary", f"noise v(dr_out) vnz {SWEEP}", "setplot previous",
                  "write drv_noise.raw onoise_spectrum", ".endc", ".end", ""]
 
@@ -395,6 +489,7 @@ def conveyors(port_plots, noise_plots):
     # Z of xout is not used in the multiplier: its gain is not measured
     xout = conveyor("xout", beta_out, np.ones_like(beta_out), y_x_out, z_y_out, np.zeros_like(z_y_out),
                     noise["vy_out"], noise["ix_out"], noise["vz_out"])
+    xout.loaded = Sweep("xout noise with Y through R2", freq, i_x=noise["ix_out_loaded"])
     return xin, xout, freq
 
 
@@ -419,7 +514,7 @@ def channel(work, head, netlist, code, vccd, temp, gate_length):
     gate_length is the length of each unit of the closed gate's stand-in."""
     values = passives(work, head, code, vccd)
     layout = layout_caps(netlist)
-    port_plots, buffer_plots, noise_plots = blocks(work, head, netlist, code, vccd, gate_length)
+    port_plots, buffer_plots, noise_plots = blocks(work, head, netlist, code, vccd, gate_length, values["r2"])
     xin, xout, freq = conveyors(port_plots, noise_plots[:len(NOISE_RUNS)])
     ota, drv, sampler = buffers(buffer_plots, noise_plots, freq)
 

@@ -66,16 +66,25 @@ def noise_current(mult, freq, temp_k):
       in series with Z1 (Y of xin, Rs)            times (1 + K)/Z1
       at N (X of xin, R3, the CN lead resistor)   times beta_out alpha_in Z3/Z2
       in series with Z2 (Z of xin, R2, Y of xout)  times beta_out/Z2
-      at n (X of xout)                             as it is"""
+      at n (X of xout)                             as it is
+
+    Where xout's X current was measured with its Y returned through R2,
+    that current holds xout's Y and X noise together, correlated, and
+    xout's v_y leaves the Z2 path."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     z1, z2, z3, k, xin, xout = impedances(mult, freq)
     thermal = 4 * BOLTZMANN * temp_k
 
     series_z1 = np.abs(xin.v_y) ** 2 + thermal * mult.rs
     at_nn = np.abs(xin.i_x) ** 2 + thermal / mult.r3 + thermal * mult.r_cn * np.abs(_lead(mult, s)) ** 2
-    series_z2 = np.abs(xin.v_z) ** 2 + thermal * mult.r2 + np.abs(xout.v_y) ** 2
+    if mult.xout.loaded is None:
+        series_z2 = np.abs(xin.v_z) ** 2 + thermal * mult.r2 + np.abs(xout.v_y) ** 2
+        at_n = np.abs(xout.i_x) ** 2
+    else:
+        series_z2 = np.abs(xin.v_z) ** 2 + thermal * mult.r2
+        at_n = np.abs(mult.xout.loaded.at("i_x", freq)) ** 2
 
     return (series_z1 * np.abs((1 + k) / z1) ** 2
             + at_nn * np.abs(xout.beta * xin.alpha * z3 / z2) ** 2
             + series_z2 * np.abs(xout.beta / z2) ** 2
-            + np.abs(xout.i_x) ** 2)
+            + at_n)

@@ -23,7 +23,11 @@ class Conveyor:
     Below the conveyor's loop bandwidth its ports are R_Y, R_X || C_X and
     R_Z. Above it they turn reactive (Y of xout is mostly inductive from
     100 kHz), so where the block bench gives them as measured sweeps,
-    those are used at every frequency."""
+    those are used at every frequency.
+
+    v_y and i_x come from the same devices, so they are correlated. Where
+    the bench gives the X current with Y returned through the resistor
+    that the loop puts there (loaded), that one figure holds both."""
 
     gains: Sweep        # beta, alpha (complex)
     noise: Sweep        # v_y (V/rtHz), i_x (A/rtHz), v_z (V/rtHz)
@@ -32,6 +36,7 @@ class Conveyor:
     r_y: float
     r_z: float
     measured: Sweep = None      # z_y, y_x, z_z (complex)
+    loaded: Sweep = None        # i_x (A/rtHz) with Y returned through the loop's resistor
 
     def __post_init__(self):
         for key in ("beta", "alpha"):
@@ -47,6 +52,8 @@ class Conveyor:
         if self.measured is not None:
             for key in ("z_y", "y_x", "z_z"):
                 self.measured.at(key, self.measured.freq[:1])
+        if self.loaded is not None:
+            self.loaded.at("i_x", self.loaded.freq[:1])
 
 
 def ports(conveyor, freq):

@@ -185,6 +185,44 @@ def test_layout_capacitance_is_split(tmp_path):
     assert found == pytest.approx({"c1": 3e-13, "n": 2e-14, "cn": 1e-14, "nn": 5e-15})
 
 
+def test_layout_capacitance_leaves_out_the_conveyors_own(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cmult n nx vcm\nC0 nn xin_g 4e-15\nC1 n xout_spy 1e-14\nC2 nn vssa 1e-14\n.ends\n")
+    found = blocks.layout_caps(netlist)
+    assert found == pytest.approx({"c1": 0.0, "n": 0.0, "cn": 0.0, "nn": 1e-14})
+
+
+DRAWN = ["X0 yin xin_g xin_sny vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2",
+         "X1 c yin vssa sky130_fd_pr__res_high_po_0p35 l=9.09",
+         "X2 xin_cz net_1 vssa sky130_fd_pr__res_high_po_0p35 l=14.5",
+         "X3 net_1 z vssa sky130_fd_pr__res_high_po_0p35 l=14.5",
+         "X4 z net_2 vssa sky130_fd_pr__res_high_po_0p35 l=11.6",
+         "X5 net_2 yout vssa sky130_fd_pr__res_high_po_0p35 l=11.6",
+         "X6 nn xin_g xin_snx vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2",
+         "X7 nn net_3 vssa sky130_fd_pr__res_high_po_0p35 l=11.6",
+         "X8 yout xout_g xout_sny vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1",
+         "X9 nx xout_ni xout_sno vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1",
+         "C0 nx vcm 1e-15",
+         "C1 nn xin_b 5e-15",
+         "C2 nn xout_b 5e-17"]
+
+
+def test_drawn_conveyor_pins_are_cut():
+    cut = blocks._probe_drawn(list(DRAWN))
+    assert cut[0].split()[1] == "pyin"                 # transistor of xin
+    assert cut[1].split()[2] == "yin"                  # Rs stays outside
+    assert cut[3].split()[2] == "pz"                   # xin's Z resistor, through net_1 to xin_cz
+    assert cut[4].split()[1] == "z"                    # R2 stays outside
+    assert cut[7].split()[1] == "nn"                   # R3 stays outside
+    assert cut[11].split()[1] == "pnn"                 # coupling inside xin
+    assert cut[12].split()[1] == "nn"                  # coupling to xout stays on nn
+
+
+def test_drawn_pin_without_its_conveyor_fails():
+    with pytest.raises(blocks.trim.RunError):
+        blocks._probe_drawn([line for line in DRAWN if not line.startswith("X9")])
+
+
 def test_layout_without_the_multiplier_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other a b\n.ends\n")
