@@ -31,11 +31,12 @@ xr2_2 r2_1  r2_2  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr2_3 r2_2  r2_3  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr2_4 r2_3  yout  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
-* ---- R3, 16 fixed units from N -----------------------------------
-* R3 = 16 + 2 code units of R2 / 4, so k = 4.0 to 11.5 in steps of 0.5.
-* The fixed part is recentred on the channel with the 10 pF pole before
-* ota_buf, which adds to the load at n1 in band: the trim search picks
-* code 1 at ss, 5 at tt and 10 at ff.
+* ---- R3, 18 fixed units from N -----------------------------------
+* R3 = 18 + 2 code units of R2 / 4, so k = 4.5 to 12.0 in steps of 0.5.
+* The fixed part keeps Ceq at code 5 above 7.5 C1 at ff, and is centred
+* on the channel with the 6 pF pole before ota_buf, which adds to the
+* load at n1 in band: the trim search picks code 1 at ss, 5 at tt and
+* 10 at ff.
 xr3_01 nn    r3_01 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_02 r3_01 r3_02 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_03 r3_02 r3_03 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
@@ -51,7 +52,9 @@ xr3_12 r3_11 r3_12 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_13 r3_12 r3_13 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_14 r3_13 r3_14 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_15 r3_14 r3_15 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
-xr3_16 r3_15 s3    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_16 r3_15 r3_16 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_17 r3_16 r3_17 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr3_18 r3_17 s3    vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
 * ---- R3 trim segments: 16, 8, 4 and 2 units ----------------------
 xt3_01 s3    t3_01 vssa sky130_fd_pr__res_high_po_0p35 l=11.6

@@ -36,18 +36,20 @@ xcm1 n1 nx1 yin1 ysin1 z1 zsin1 yout1 ysout1 zo1 zsout1 vcm trim3 trim2 trim1 tr
 * ---- pole between n1 and the buffer ------------------------------
 * Above about 1 MHz the multiplier is no longer a capacitor, and its
 * loop peaks near 2 MHz where a 1 MS/s converter folds tones into the
-* band. 64 kOhm into 10 pF (250 kHz) holds the stopband there. It sits
-* before ota_buf, not before adc_drv, where the sampler's kick would
-* charge it and recover with its 640 ns time constant.
+* band. 96 kOhm into 6 pF (276 kHz) holds the stopband there. Its
+* capacitor adds to the load at n1 in band, so it is kept small and the
+* resistor takes the rest of the time constant. It sits before ota_buf,
+* not before adc_drv, where the sampler's kick would charge it and
+* recover too slowly for the settling row.
 xrp1_1 n1    rp1_1 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xrp1_2 rp1_1 rp1_2 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xrp1_3 rp1_2 rp1_3 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
-xrp1_4 rp1_3 p1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_4 rp1_3 rp1_4 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_5 rp1_4 rp1_5 vssa sky130_fd_pr__res_high_po_0p69 l=32.86
+xrp1_6 rp1_5 p1    vssa sky130_fd_pr__res_high_po_0p69 l=32.86
 xcp1a p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcp1b p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcp1c p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcp1d p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcp1e p1 vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ---- buffer between the sections ---------------------------------
 xbuf p1 inn1 b1 ib_buf vdda vssa ota_buf_core

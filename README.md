@@ -96,11 +96,11 @@ The model bench (benches/model.py, a command bench) takes every parameter from s
 | C1, Rs, R2, R3 at the code, CN and its lead resistor, damping branch | the device lines of cells/cmult.sp, each group alone, .op and .ac at 100 kHz |
 | RF halves, midpoint capacitors, wire loads at n1 and n2, sampling capacitor | the device lines of cells/ormcap.sp and cells/sampler.sp, the same way |
 | Capacitance across C1 and CN and at n and N from the layout | the extracted cmult in $SIGNOFF_NETLIST |
-| beta(f), alpha(f), R_X, C_X, R_Y, R_Z of xin and xout | the multiplier from cells/cmult.sp with zero-volt probes at the conveyors' pins, biased by bias_tree and loaded by RF, three .ac runs (signal through RF, current at N, current at Z) |
-| Noise of each conveyor (V/rtHz at Y, A/rtHz at X, V/rtHz at Z) | each conveyor with Y open and X held at vcm, .noise |
+| beta(f), alpha(f) and the port sweeps Z_Y(f), Y_X(f), Z_Z(f) of xin and xout, and R_X, C_X, R_Y, R_Z read from them | the drawn multiplier (the extracted cmult in $SIGNOFF_NETLIST) cut at the conveyors' five pins by zero-volt probes, biased by bias_tree and loaded by RF and the pole, three .ac runs (signal through RF, current at N, current at Z) |
+| Noise of each conveyor (V/rtHz at Y, A/rtHz at X, V/rtHz at Z) | each conveyor from its cell file with Y open and X held at vcm, .noise; xout also with its Y returned to vcm through a noiseless resistor of R2's value |
 | A(f), input admittance and output noise of ota_buf and adc_drv, gain of the sampling switch | ota_buf into the second RF, adc_drv into the sampler (tracking for .ac, holding for .noise) |
 
-R_X and R_Y are read from 100 Hz to 10 kHz, C_X from 100 kHz to 1 MHz. Each noise source reaches out by its own transfer: the Y noise of xin and Rs in series with Z1, the X noise of xin, R3 and the CN lead resistor at N, the Z noise of xin, R2 and the Y noise of xout in series with Z2, and the X noise of xout at n, then RF, the buffers and their own noise.
+The drawn multiplier is cut at the pins yin, nn and z of xin and yout and nx of xout: a device on a pin goes to the conveyor's side when it is a transistor, or when resistors alone take it to one of that conveyor's own nets, and a pin found on one side only stops the bench. The conveyors are taken as drawn because the coupling inside them (10 to 25 fF between their inner nets) moves the multiplier by several dB above 1 MHz. Above about 100 kHz the ports turn reactive, so the model uses the measured sweeps at every frequency; R_X and R_Y are read from 100 Hz to 10 kHz and C_X from 100 kHz to 1 MHz for the summary. Each noise source reaches out by its own transfer: the Y noise of xin and Rs in series with Z1, the X noise of xin, R3 and the CN lead resistor at N, the Z noise of xin and R2 in series with Z2, and the X noise of xout with its Y loaded, which holds its Y noise correlated as in the loop, at n; then RF, the pole, the buffers and their own noise.
 
 The bench runs the trim search of ch, builds the model at the code found, simulates the transistor channel with the extracted multiplier at that code (.ac and .noise, as ch does), and prints the figures in the following table. It exits non-zero, and prints no figure, when a simulation fails or a parameter can't be read.
 
@@ -110,11 +110,14 @@ The bench runs the trim search of ch, builds the model at the code found, simula
 | f3db_err_pct | magnitude of the difference between the model's and the transistors' -3 dB corners at that code, in percent of the transistors' |
 | f3db_khz, f3db_ch_khz | the model's corner and the transistors' corner |
 | vn_uv, vn_ch_uv | output noise from 10 Hz to 100 kHz of the model and of the transistors' .noise |
-| att500k_db, att1m_db, att5m_db | the model's attenuation |
-| snr_db | SNR of a 1 Vpp tone at 1.34 kHz about 1.7 V, 8,192 samples at 1 MS/s, ideal 12-bit quantiser over 1.2 to 2.2 V |
+| att500k_db, att1m_db, att2m_db, att5m_db | the model's attenuation |
+| att1m_ch_db, att2m_ch_db, att5m_ch_db | the transistors' attenuation at 1, 2 and 5 MHz, from ch's sweep at the same code |
+| att1m_err_db, att2m_err_db, att5m_err_db, att_err_db | magnitude of the difference at each, and the worst of the three (row model_att_agree, at most 3 dB) |
+| snr_db, sinad_db | SNR (harmonics left out) and SINAD of a 1 Vpp tone at 1.34 kHz about 1.7 V, 8,192 samples at 1 MS/s, ideal 12-bit quantiser over 1.2 to 2.2 V |
+| snr_cs_db, snr_err_db | the transistors' SNR on the sampling capacitor (ch_cs_noise's estimate at the same code), and the magnitude of the difference (row model_snr_agree, at most 1 dB) |
 | alias1m_dbfs, alias5m_dbfs | level at the converter of a 0.5 V tone 10.13 kHz above 1 MHz or 5 MHz, where it folds |
 
-The noise of each record is drawn with a fixed seed from the channel's density on the sampling capacitor, folded from every image up to 100 MHz, the end of the block sweeps, with kT/C of the sampling capacitor added as white noise. It is an estimate from .noise, because ngspice has no periodic noise analysis. The model holds the Y ports as resistors, so above about 500 kHz its attenuation and noise are less certain than in band (notes/model-snr-wideband-noise.md). `make records` runs the bench at typical and then longer records on the model that it built (262,144 samples, and a code-density run of 1,048,576 samples) into build/model_records.md, recorded in notes/model-records.md.
+The noise of each record is drawn with a fixed seed from the channel's density on the sampling capacitor, folded from every image up to 100 MHz, the end of the block sweeps, with kT/C of the sampling capacitor added as white noise. It is an estimate from .noise, because ngspice has no periodic noise analysis. Above the band the model's attenuation and the noise that it folds are held to the transistors by the rows model_att_agree and model_snr_agree (notes/model-stopband-and-cs-noise.md). `make records` runs the bench at typical and then longer records on the model that it built (262,144 samples, and a code-density run of 1,048,576 samples) into build/model_records.md, recorded in notes/model-records.md.
 
 ## 6 Results
 
