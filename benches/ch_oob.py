@@ -96,7 +96,9 @@ def main():
         print(f"shift_{label}_mv = {shift:.4f}")
         print(f"residual_{label}_mv = {residual:.4f}")
         shifts.append(abs(shift))
-        if freq >= RESIDUAL_FROM:
+        # the least-attenuation tone counts wherever the sweep finds it,
+        # 480 kHz included
+        if freq >= RESIDUAL_FROM or label == "least":
             residuals.append(residual)
 
     print(f"least_ac_khz = {peak / 1e3:.3f}")

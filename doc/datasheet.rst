@@ -24,19 +24,24 @@ The signal path is shown below.
 
 .. code-block:: text
 
-               RF 2 x 32k            ota_buf            RF 2 x 32k            adc_drv
-    in ──/\/\─┬─/\/\──┬── n1 ──────[+ x1 ]── b1 ──/\/\─┬─/\/\──┬── n2 ──────[+ x1 ]── out ──┤TG├── cs
-            10 pF     │                              10 pF     │                            samp │  5 pF
-                    cmult (80 pF to vcm)                     cmult (80 pF to vcm)               (sampler)
-    trim[3:0] ────────┴────────────────────────────────────────┘
+               RF 2 x 32k            96k         ota_buf            RF 2 x 32k            adc_drv
+    in ──/\/\─┬─/\/\──┬── n1 ──/\/\──┬──[+ x1 ]── b1 ──/\/\─┬─/\/\──┬── n2 ──────[+ x1 ]── out ──┤TG├── cs
+            10 pF     │             6 pF                    10 pF     │                            samp │  5 pF
+                    cmult (80 pF to vcm)                            cmult (80 pF to vcm)               (sampler)
+    trim[3:0] ────────┴───────────────────────────────────────────────┘
     iref ── bias_tree ── every block
 
 Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the
 Y port of the input conveyor xin (a VCII+). Its X port drives node N,
 which holds R3 and CN to vcm. The Z buffer of xin copies N onto R2
 (50 kOhm), which feeds the Y port of the output conveyor xout (a VCII-),
-whose X port is n. R3 is 20 + 2 x code units of R2 / 4, so R3/R2 runs
-from 5.0 to 12.5 in steps of 0.5.
+whose X port is n. R3 is 18 + 2 x code units of R2 / 4, so R3/R2 runs
+from 4.5 to 12.0 in steps of 0.5.
+
+Above about 1 MHz the multiplier is no longer a capacitor, and its
+admittance falls to a few percent of that of 80 pF. A 96 kOhm and 6 pF
+pole (276 kHz) between n1 and ota_buf holds the stopband where a 1 MS/s
+converter folds tones into the band.
 
 2 Pins
 ======
@@ -75,6 +80,12 @@ The channel has the pins in the following table.
      - supply
      - 3.0 to 3.6 V
      - analog supply and ground
+
+Every bench drives vcm through 10 Ohm. Both sections return their
+currents to vcm, so above a few megahertz the first section's return
+current through that resistance reaches the second section. At ss_hot it
+takes about 3 dB from the attenuation at 5 MHz, where the channel is
+95 dB down (notes/model-stopband-and-cs-noise.md).
 
 The trim register (rtl/trim_reg.sv) sits in the core domain and has the
 ports in the following table.
@@ -142,10 +153,11 @@ capacitor values, fast pairs ff with low values.
 
 Each figure in the following table is the least, the typical (tt) and
 the greatest value over the five corners. Every figure comes from run
-S4, the sign-off run of ``.ci/run`` on a clean clone of commit
-ab3a9d6, in the whole channel with the drawn and extracted multiplier
-(capacitance only) and the other blocks as schematics with estimated
-wire loads, at the trim code that the search finds for the process.
+S6, the sign-off run of ``.ci/run`` on a clean clone of commit
+@@S6COMMIT@@, in the whole channel with the drawn and extracted
+multiplier (capacitance only) and the other blocks as schematics with
+estimated wire loads, at the trim code that the search finds for the
+process.
 
 .. list-table::
    :header-rows: 1
@@ -160,52 +172,80 @@ wire loads, at the trim code that the search finds for the process.
      - Source
    * - -3 dB corner after trim
      - 18 to 22
-     - 19.10
-     - 20.41
-     - 20.41
+     - 19.29
+     - 19.55
+     - 20.53
      - kHz
      - extracted
    * - DC gain, input to out
      - -0.3 to 0.3
      - -0.085
-     - -0.070
+     - -0.071
      - -0.058
      - dB
      - extracted
    * - Gain of a 1 kHz tone, sampled at 1 MS/s
      - -0.3 to 0.3
      - -0.083
-     - -0.053
+     - -0.054
      - -0.024
      - dB
      - extracted
    * - Attenuation at 500 kHz
      - at least 40
-     - 41.3
-     - 41.6
-     - 42.2
+     - 46.1
+     - 48.5
+     - 50.4
      - dB
      - extracted
    * - Attenuation at 1 MHz
      - at least 40
-     - 40.7
-     - 42.4
-     - 44.7
+     - 50.9
+     - 54.5
+     - 58.5
      - dB
      - extracted
    * - Attenuation at 5 MHz
      - at least 40
-     - 51.5
-     - 60.0
-     - 67.4
+     - 75.3
+     - 85.4
+     - 93.7
+     - dB
+     - extracted
+   * - Least attenuation, 480 kHz to 10.02 MHz
+     - at least 40
+     - 45.6
+     - 47.9
+     - 49.9
+     - dB
+     - extracted
+   * - Least attenuation over the image bands of 1 MS/s
+     - at least 40
+     - 50.9
+     - 54.4
+     - 58.2
      - dB
      - extracted
    * - Output noise, 10 Hz to 100 kHz
      - at most 100
-     - 50.6
+     - 50.4
      - 61.2
-     - 73.4
+     - 72.7
      - uV
+     - extracted
+   * - Noise on the sampling capacitor, estimate
+     -
+     - 114.5
+     - 133.1
+     - 154.4
+     - uV
+     - extracted
+   * - SNR of a 0.5 V sine on the sampling capacitor with 12-bit quantisation, estimate
+     - at least 70 (stretch)
+     - 66.4
+     - 67.4
+     - 68.4
+     - dB
      - extracted
    * - THD, 1 kHz, 800 mVpp, sampled at 1 MS/s
      - at most -55
@@ -216,9 +256,9 @@ wire loads, at the trim code that the search finds for the process.
      - extracted
    * - Settling of a 1 V step on 5 pF to 200 uV
      - at most 250
-     - 60.6
-     - 62.5
-     - 78.4
+     - 60.8
+     - 62.7
+     - 78.6
      - ns
      - extracted
    * - Drift of a held sample, driver 1 V away, 300 ns
@@ -228,25 +268,25 @@ wire loads, at the trim code that the search finds for the process.
      - 0.0043
      - mV
      - extracted
-   * - DC shift at out, 0.5 V tones at 100 kHz to 5 MHz
+   * - DC shift at out, 0.5 V tones (section 6)
      - at most 5
-     - 1.30
-     - 1.30
-     - 1.86
+     - 1.44
+     - 1.69
+     - 1.99
      - mV
      - extracted
-   * - Tone left at out, 0.5 V at 500 kHz to 5 MHz
+   * - Tone left at out, 0.5 V tones from 480 kHz up (section 6)
      - at most 5
-     - 3.86
-     - 4.15
-     - 4.63
+     - 1.59
+     - 1.98
+     - 2.59
      - mV
      - extracted
    * - Start-up after a 10 us supply ramp, to 1 mV
      - at most 100
-     - 38.6
-     - 39.6
-     - 42.5
+     - 38.0
+     - 40.8
+     - 41.8
      - us
      - extracted
    * - Power, 3.3 V, sampling at 1 MS/s
@@ -258,23 +298,23 @@ wire loads, at the trim code that the search finds for the process.
      - extracted
    * - Ceq / 8 pF of one multiplier at code 5
      - 7.5 to 12.5
-     - 8.11
-     - 9.13
-     - 10.17
+     - 7.66
+     - 8.61
+     - 9.60
      -
      - extracted
    * - Spread of Ceq / C1, 20 mismatch samples at tt
      - at most 1
      -
-     - 0.73
+     - 0.59
      -
      - % (sigma/mean)
      - extracted
 
 The stability of every feedback loop is given in the following table,
-as the least phase margin over the five corners. Each loop is broken
-inside the whole channel with its real loads, the multiplier loops at
-the process's code and at codes 0 and 15.
+as the least phase margin over the five corners in run S6. Each loop is
+broken inside the whole channel with its real loads, the multiplier
+loops at the process's code and at codes 0 and 15.
 
 .. list-table::
    :header-rows: 1
@@ -286,22 +326,29 @@ the process's code and at codes 0 and 15.
      - At
    * - ota_buf
      - 45 deg
-     - 64.4 deg
-     - ss_cold
+     - 85.2 deg
+     - ff_hot
    * - adc_drv, sampling gate open and closed
      - 45 deg
      - 62.1 deg
      - ff_cold
    * - Y and Z loops of both conveyors in both multipliers
      - 45 deg
-     - 54.5 deg
+     - 54.4 deg
      - ff_hot
    * - Multiplier loop at n1 and n2
      - 45 deg
-     - 54.4 deg
+     - 55.0 deg
      - ff_hot
 
+The response at the five corners is shown below, and the stopband with
+the image bands of a 1 MS/s converter shaded after it. In run S6 the
+least attenuation from 480 kHz to 10.02 MHz lay at 480 kHz, the lower
+edge of the sweep, at every corner.
+
 .. image:: response.png
+
+.. image:: stopband.png
 
 4 Trim
 ======
@@ -310,7 +357,7 @@ The trim code is chosen for the process at 27 C and 3.3 V, nearest a
 20 kHz corner, and held over supply and temperature. The register
 resets to code 5, and the converter's firmware writes the code found at
 test. The corner at code 5 and at the trimmed code is given for every
-corner in the following table. Both come from ``ch`` in run S4, at the
+corner in the following table. Both come from ``ch`` in run S6, at the
 corner's own supply and temperature.
 
 .. list-table::
@@ -324,46 +371,51 @@ corner's own supply and temperature.
      - Corner after trim
      - Error after trim
    * - tt
-     - 4
-     - 19.35 kHz
-     - -3.3 %
-     - 20.41 kHz
-     - +2.0 %
+     - 5
+     - 19.56 kHz
+     - -2.2 %
+     - 19.55 kHz
+     - -2.3 %
    * - ss_cold
      - 1
-     - 16.01 kHz
-     - -20.0 %
-     - 20.33 kHz
-     - +1.6 %
+     - 16.16 kHz
+     - -19.2 %
+     - 20.53 kHz
+     - +2.7 %
    * - ss_hot
      - 1
-     - 15.08 kHz
-     - -24.6 %
-     - 19.13 kHz
-     - -4.4 %
+     - 15.23 kHz
+     - -23.9 %
+     - 19.32 kHz
+     - -3.4 %
    * - ff_cold
      - 10
-     - 25.69 kHz
-     - +28.4 %
-     - 20.26 kHz
-     - +1.3 %
+     - 25.98 kHz
+     - +29.9 %
+     - 20.46 kHz
+     - +2.3 %
    * - ff_hot
      - 10
-     - 24.20 kHz
-     - +21.0 %
-     - 19.10 kHz
-     - -4.5 %
+     - 24.47 kHz
+     - +22.3 %
+     - 19.29 kHz
+     - -3.6 %
 
-The error after trim stays within 10 % at every corner. The drift of
-res_high_po with temperature (about +2.9 % at -40 C and -3.2 % at 85 C)
-and half a trim step are the fixed part of that budget.
+The error after trim stays within 10 % at every corner. At the held
+code the corner falls from cold to hot: from 20.53 to 19.32 kHz (-5.9 %)
+at ss and from 20.46 to 19.29 kHz (-5.7 %) at ff in run S6, each pair
+at one supply. The body of res_high_po has a positive first-order
+temperature coefficient in the kit's model (tc1 = 0.514e-3 per kelvin),
+so RF falls at cold and the corner rises there. That drift and half a
+trim step are the fixed part of the budget.
 
 The trim register passes its self-checking testbench and its reset
 test in Icarus and the stock OpenROAD flow scripts on the sky130hd
 standard-cell platform, as the
 following table shows. In the start-up bench the register itself
 drives the trim pins through ngspice's d_cosim, so the channel powers
-up on code 5 and takes the process's code from a write at 15 us.
+up on code 5 and takes the process's code from the writes at 15 us,
+the complement of that code first.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +423,7 @@ up on code 5 and takes the process's code from a write at 15 us.
 
    * - Item
      - Limit
-     - Result (run S4)
+     - Result (run S6)
    * - Testbench failures
      - 0
      - 0
@@ -394,13 +446,71 @@ up on code 5 and takes the process's code from a write at 15 us.
 The output noise density of the channel is shown below, and its
 integral from 10 Hz to 100 kHz is given in section 3. It is taken at
 out by ``.noise`` with the sampling switch open, because the PDK gives a
-fully-on switch negative thermal noise. The noise on the sampling
-capacitor is an estimate from ``.noise``, because ngspice has no
-periodic noise analysis. In run S4 the stretch target of 60 uV is met at ss_cold
-(50.6 uV) and ff_cold (59.1 uV), and missed at tt (61.2 uV), ss_hot
-(63.5 uV) and ff_hot (73.4 uV), where k is highest.
+fully-on switch negative thermal noise. In run S6 the stretch target of
+60 uV is met at ss_cold (50.4 uV) and ff_cold (58.5 uV), and missed at
+tt (61.2 uV), ss_hot (63.2 uV) and ff_hot (72.7 uV), where k is highest.
 
 .. image:: noise.png
+
+The converter samples cs, so noise above 100 kHz folds into its record.
+``ch_cs_noise`` takes the noise on the sampling capacitor from
+``.noise`` of the whole channel to 10 GHz while the sampler tracks, with
+the closed gate standing as four res_high_po units of its on-resistance
+measured in the same run. The SNR adds the quantisation noise of 12 bits
+over 1.0 V for a 0.5 V sine. Both are estimates, because ngspice has no
+periodic noise analysis. The figures of run S6 are listed in the
+following table beside the SNR of the model's sampled record at the
+same code (section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 16 14 14
+
+   * - Corner
+     - Code
+     - Noise on cs (uV)
+     - SNR, transistors (dB)
+     - SNR, model (dB)
+     - Multipliers' share (%)
+     - adc_drv's share (%)
+   * - tt
+     - 5
+     - 133.1
+     - 67.41
+     - 67.24
+     - 67
+     - 24
+   * - ss_cold
+     - 1
+     - 114.5
+     - 68.40
+     - 68.35
+     - 64
+     - 26
+   * - ss_hot
+     - 1
+     - 136.4
+     - 67.25
+     - 67.10
+     - 68
+     - 22
+   * - ff_cold
+     - 10
+     - 126.4
+     - 67.76
+     - 67.51
+     - 65
+     - 26
+   * - ff_hot
+     - 10
+     - 154.4
+     - 66.37
+     - 66.20
+     - 70
+     - 21
+
+The multipliers give two thirds of the noise power on cs and adc_drv
+about a quarter. The stretch target of 70 dB is missed at every corner.
 
 6 Sampled performance
 =====================
@@ -416,7 +526,7 @@ are given in the following table.
    :header-rows: 1
    :widths: 46 14 10 10 10 10
 
-   * - Figure (model, run S4)
+   * - Figure (model, run S6)
      - Limit
      - Min
      - Typ
@@ -424,24 +534,31 @@ are given in the following table.
      - Unit
    * - SNR, 1 Vpp tone at 1.34 kHz, 8,192 samples
      - at least 70 (stretch)
-     - 64.3
-     - 65.5
-     - 66.6
+     - 66.2
+     - 67.2
+     - 68.4
      - dB
    * - Alias of a 0.5 V tone near 1 MHz
      -
-     - -47.9
-     - -46.3
-     - -44.9
+     - -59.0
+     - -55.2
+     - -51.7
      - dBFS
    * - Alias of a 0.5 V tone near 5 MHz
      -
-     - -72.6
-     - -66.0
-     - -59.3
+     - -96.3
+     - -87.4
+     - -77.0
      - dBFS
 
 .. image:: spectrum.png
+
+Large tones above the band are run by ``ch_oob`` through the 200 Ohm
+source at the process's code: 0.5 V at 100 kHz, 250 kHz, 500 kHz,
+1 MHz, 2.01 MHz and 5 MHz, and at the frequency of the least attenuation
+that ``ch`` finds from 480 kHz to 10 MHz at the same corner (480 kHz at
+every corner in run S6). The DC shift at out is taken for every tone,
+and the tone left at out for the tones from 480 kHz up (section 3).
 
 The driver settles a 1 V step on the sampling capacitor as shown below
 (tt, both directions).
@@ -452,13 +569,13 @@ The driver settles a 1 V step on the sampling capacitor as shown below
 ======
 
 One multiplier is drawn by layout/cmult.tcl and measures 108.07 x
-172.72 um, 18,666 um2, in run S4. That is 0.47 of the 40,000 um2 of one 80 pF MIM
-and misses the budget of 12,000 um2 (0.3 of the MIM). It holds 11.96 pF
-of MIM, of which C1 is 8 pF. The whole channel is estimated from the
-schematics by ``layout/estimate.py --channel``, with both multipliers
-at their drawn size, as printed in run S4 and listed in the following
-table. Wiring between
-the blocks is not counted, and the sampler belongs to the converter.
+172.72 um, 18,666 um2, in run S6. That is 0.47 of the 40,000 um2 of one
+80 pF MIM and misses the budget of 12,000 um2 (0.3 of the MIM). It holds
+11.96 pF of MIM, of which C1 is 8 pF. The whole channel is estimated
+from the schematics by ``layout/estimate.py --channel``, with both
+multipliers at their drawn size, as printed in run S6 and listed in the
+following table. Wiring between the blocks is not counted, and the
+sampler belongs to the converter.
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +593,11 @@ the blocks is not counted, and the sampler belongs to the converter.
    * - RF midpoint capacitors, 2 x 10 pF
      - 11,439
      - 20.1
+   * - Pole before ota_buf, 96 kOhm and 6 pF
+     - 3,981
+     - 6.0
    * - ota_buf
-     - 8,852
+     - 8,815
      - 6.1
    * - adc_drv
      - 11,567
@@ -486,8 +606,8 @@ the blocks is not counted, and the sampler belongs to the converter.
      - 5,418
      - 0
    * - Channel
-     - 75,339
-     - 61.2
+     - 79,282
+     - 67.2
 
 Two 80 pF MIM capacitors alone would take 80,000 um2.
 
@@ -498,16 +618,18 @@ Two 80 pF MIM capacitors alone would take 80,000 um2.
 
 The model in model/ writes each multiplier as the non-ideal admittance
 of the thesis, with the gains of both conveyors and their port
-parasitics, and the channel as its sections, buffers and source. The
-bench ``model`` takes every parameter from simulations at its own
-corner, finds the trim code by the same search as ``ch``, and compares
-the model's -3 dB corner with that of the transistors (extracted
-multiplier) at the same code. The results of run S4 are listed in the
+parasitics, and the channel as its sections, the pole, the buffers and
+the source. The bench ``model`` takes every parameter from simulations
+at its own corner, the conveyors' ports from the drawn multiplier,
+finds the trim code by the same search as ``ch``, and compares the
+model with the transistors (extracted multiplier) at the same code: the
+-3 dB corner, the attenuation at 1, 2 and 5 MHz, and the SNR on the
+sampling capacitor (section 5). The results of run S6 are listed in the
 following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 19 19 14 12 12
+   :widths: 12 8 14 14 12 12 12 16
 
    * - Corner
      - Code
@@ -516,46 +638,55 @@ following table.
      - Error (%)
      - Model noise (uV)
      - .noise (uV)
+     - Worst attenuation difference, 1 to 5 MHz (dB)
    * - tt
-     - 4
-     - 20.59
-     - 20.41
-     - 0.92
-     - 62.0
+     - 5
+     - 19.63
+     - 19.55
+     - 0.40
+     - 62.9
      - 61.2
+     - 1.70
    * - ss_cold
      - 1
-     - 20.48
-     - 20.33
-     - 0.75
-     - 51.3
-     - 50.6
+     - 20.59
+     - 20.53
+     - 0.28
+     - 51.6
+     - 50.4
+     - 2.36
    * - ss_hot
      - 1
-     - 19.30
-     - 19.13
-     - 0.91
-     - 64.3
-     - 63.5
+     - 19.38
+     - 19.32
+     - 0.30
+     - 65.0
+     - 63.2
+     - 3.17
    * - ff_cold
      - 10
-     - 20.43
-     - 20.26
-     - 0.84
-     - 60.1
-     - 59.1
+     - 20.55
+     - 20.46
+     - 0.43
+     - 60.0
+     - 58.5
+     - 1.32
    * - ff_hot
      - 10
+     - 19.37
      - 19.29
-     - 19.10
-     - 1.00
-     - 74.6
-     - 73.4
+     - 0.44
+     - 74.7
+     - 72.7
+     - 1.47
 
-The model's corner agrees with the transistors' within 1.00 %
-at every corner, against the specification's 4 %. Above 500 kHz it
-holds the Y ports as resistors and reads several dB more attenuation
-than the transistors, so its alias levels are optimistic by as much.
+The model's corner agrees with the transistors' within 0.44 % at every
+corner, against the specification's 4 %, and its SNR within 0.25 dB of
+the transistors' estimate on the sampling capacitor. Its attenuation
+lies within 3 dB of the transistors' at 1, 2 and 5 MHz everywhere but
+at 5 MHz at ss_hot (3.17 dB), where the channel is 94 dB down and the
+first section's return current through the source resistance of vcm
+reaches the second section, which the model holds as ideal.
 
 9 Unmet items
 =============
@@ -578,14 +709,24 @@ signoff/pending holds each with its reason.
        drawn (notes/cmult-area.md).
    * - Output noise, stretch
      - at most 60 uV
-     - 73.4 uV at ff_hot
+     - 72.7 uV at ff_hot
      - A stretch row. The conveyors' noise at ff_hot, where k is
        highest, sets it.
    * - Model SNR, stretch
      - at least 70 dB
-     - 64.3 dB at ff_hot
+     - 66.2 dB at ff_hot
      - Noise above the band folds into the record
        (notes/model-snr-wideband-noise.md).
+   * - SNR on the sampling capacitor, stretch
+     - at least 70 dB
+     - 66.4 dB at ff_hot
+     - The multipliers give 64 to 70 % of the noise power on cs.
+   * - Model attenuation against the transistors at 1, 2 and 5 MHz
+     - at most 3 dB
+     - 3.17 dB at 5 MHz, ss_hot
+     - The source resistance of vcm, shared by both sections, is not
+       in the model. Three attempts are recorded
+       (notes/model-stopband-and-cs-noise.md).
    * - Y port of xin below Rs/10 up to the crossover
      - 2 kOhm at 5 MHz
      - 4.4 to 16 kOhm

@@ -14,4 +14,7 @@ ch_tran simulates 1.1 ms of the whole channel with both extracted multipliers an
 | Trim search sweeps at 10 points a decade in place of 40 | 22.2 s against 21.4 s. The 16 operating points, not the sweeps, set its time, so no gain. |
 
 ## Fix
-None yet. The row stays in signoff/pending. Halving the CPU of the record would need fewer sampling edges in the simulated time, which the THD row's one cycle at 1 MS/s does not allow, or a shorter faults check.
+None was made to ch_tran. Halving the CPU of the record would need fewer sampling edges in the simulated time, which the THD row's one cycle at 1 MS/s does not allow, or a shorter faults check.
+
+## Run S5
+Run S5 (`.ci/run` on a clean clone of commit 7c80ffb, with nothing else started on the machine) took 1,174 s: 913 s for the spec check of signoff/ormcap.toml and 213 s for its faults check. ch_tran took 579 to 683 s a corner, read from the times of its run folders, against 1,342 to 1,565 s in run S4, with the same step ceiling. Why it ran faster than in S4 was not split out: the channel gained the pole before ota_buf since S4, and what else ran on the machine during S4 is not recorded. The 30 minutes are met in S5, so the row left signoff/pending.

@@ -73,3 +73,22 @@ Run X3 is `make crossings` on commit bdf3c68, with the 64 kOhm and 10 pF pole be
 | ss_3v6_m40 | 1 | 21.279 | 50.344 | 49.689 | 59.386 | 50.571 | 74.51 | 49.78 | 109.85 | 63.74 | 59.15 |
 | sf | 5 | 20.081 | 48.941 | 48.394 | 55.384 | 60.17 | 63.79 | 60.47 | 95.18 | 64.88 | 62.71 |
 | fs | 5 | 20.094 | 48.891 | 48.344 | 55.334 | 60.384 | 63.96 | 61.2 | 96.08 | 64.16 | 62.48 |
+
+## 4. Run X4, with the 6 pF pole and 18 fixed units
+
+Run X4 is `make crossings` on commit 7c80ffb, with the 96 kOhm and 6 pF pole before ota_buf and R3 on 18 fixed units (notes/cmult-ratio-at-code-5.md). Its results are listed in the following table. Every row of the specification held at every crossing, and no run failed. The stopband held at least 45.79 dB (ss_low_3v6_m40) and the image bands at least 49.31 dB (ss_low_3v0_85). The least loop margin was 46.6 degrees (conveyors, ff_high_3v6_m40), the corner after trim lay between 18.72 and 20.61 kHz, and only the 60 uV stretch row of the noise was exceeded, at eight crossings (at most 74.7 uV).
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | Stopband (dB) | Image bands (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.343 | 46.383 | 45.859 | 52.437 | 58.883 | 57.09 | 52.53 | 90.81 | 61.55 | 41.02 |
+| ss_low_3v0_85 | 11 | 19.166 | 46.958 | 46.497 | 49.311 | 73.603 | 46.99 | 51.36 | 83.34 | 63.99 | 60.77 |
+| ss_low_3v6_m40 | 11 | 20.493 | 46.312 | 45.786 | 52.508 | 60.029 | 61.62 | 53.83 | 91.47 | 61.24 | 69.67 |
+| ss_low_3v6_85 | 11 | 19.302 | 46.954 | 46.487 | 50.908 | 74.725 | 51.32 | 52.84 | 83.85 | 64.03 | 60.82 |
+| ff_high_3v0_m40 | 1 | 19.88 | 50.063 | 49.476 | 58.111 | 49.515 | 73.81 | 52.72 | 111.37 | 64.65 | 62.86 |
+| ff_high_3v0_85 | 1 | 18.717 | 50.326 | 49.815 | 56.979 | 62.015 | 66.51 | 64.62 | 100.31 | 67 | 80.14 |
+| ff_high_3v6_m40 | 1 | 19.892 | 50.118 | 49.528 | 58.336 | 50.361 | 76.18 | 46.55 | 111.98 | 64.59 | 60.68 |
+| ff_high_3v6_85 | 1 | 18.726 | 50.468 | 49.951 | 57.351 | 62.902 | 68.84 | 60.85 | 100.77 | 67.2 | 77.53 |
+| ff_3v0_85 | 10 | 19.287 | 46.606 | 46.164 | 50.259 | 71.594 | 51.67 | 53.55 | 84.73 | 64.8 | 62.32 |
+| ss_3v6_m40 | 1 | 20.61 | 50.026 | 49.408 | 58.454 | 51.328 | 73.95 | 49.19 | 110.4 | 63.73 | 59.06 |
+| sf | 5 | 19.543 | 48.476 | 47.962 | 54.413 | 61.134 | 63.21 | 60.55 | 95.34 | 64.87 | 62.69 |
+| fs | 5 | 19.555 | 48.423 | 47.909 | 54.359 | 61.343 | 63.38 | 61.28 | 96.27 | 64.15 | 62.46 |

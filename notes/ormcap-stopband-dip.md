@@ -51,3 +51,6 @@ The ch bench at the five corners on commit 99c1bb5 (signoff sim, extracted multi
 | ff_hot | 10 | 19.72 kHz | 46.8 dB | 480 kHz | 52.1 dB | 71.6 uV |
 
 The least attenuation now lies at the band's lower edge at every corner, and the rows stopband and image_bands (at least 40 dB) hold it. The 10 pF costs about 6,100 um2 in the channel's area estimate.
+
+## Later change
+The 10 pF took Ceq at code 5 below the ratio row's 7.5 C1 at ff once R3 was recentred, so the pole became 96 kOhm and 6 pF (276 kHz) and R3 went to 18 fixed units (notes/cmult-ratio-at-code-5.md). In run S6 the least attenuation from 480 kHz to 10.02 MHz was 45.6 to 49.9 dB over the five corners (45.6 dB at ff_cold, 0.4 dB below the 46 dB aimed at) and the image bands 50.9 to 58.2 dB, the stopband's least at 480 kHz and the image bands' in the 1 MHz band at every corner.
