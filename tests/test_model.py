@@ -93,6 +93,22 @@ def test_noise_reaches_n_by_its_own_path():
     assert np.allclose(louder - quiet, (1e-12 * r3 / r2) ** 2, rtol=1e-9)
 
 
+def test_loaded_x_noise_of_xout_replaces_its_y_and_x_noise():
+    kelvin, r2, r3 = 300.0, 50e3, 450e3
+    output = conveyor()
+    output.noise.series["v_y"] = np.full(FREQ.size, 1e-6)
+    output.noise.series["i_x"] = np.full(FREQ.size, 1e-12)
+    apart = cmult.noise_current(multiplier(r2=r2, r3=r3, xout=output), FREQ[:5], kelvin)
+    quiet = cmult.noise_current(multiplier(r2=r2, r3=r3), FREQ[:5], kelvin)
+    # Y noise through Z2 and the X current, as the model adds them when they are apart
+    assert np.allclose(apart - quiet, (1e-6 / r2) ** 2 + 1e-24, rtol=1e-9)
+
+    # measured with Y loaded, one current holds both, here as if they cancelled in part
+    output.loaded = Sweep("loaded", FREQ, i_x=np.full(FREQ.size, 0.5e-12))
+    loaded = cmult.noise_current(multiplier(r2=r2, r3=r3, xout=output), FREQ[:5], kelvin)
+    assert np.allclose(loaded - quiet, 0.25e-24, rtol=1e-9)
+
+
 # ================================================================
 # Refused inputs
 # ================================================================
