@@ -154,7 +154,7 @@ capacitor values, fast pairs ff with low values.
 Each figure in the following table is the least, the typical (tt) and
 the greatest value over the five corners. Every figure comes from run
 S6, the sign-off run of ``.ci/run`` on a clean clone of commit
-@@S6COMMIT@@, in the whole channel with the drawn and extracted
+84e0a4d, in the whole channel with the drawn and extracted
 multiplier (capacitance only) and the other blocks as schematics with
 estimated wire loads, at the trim code that the search finds for the
 process.

@@ -111,7 +111,7 @@ The bench runs the trim search of ch, builds the model at the code found, simula
 | f3db_khz, f3db_ch_khz | the model's corner and the transistors' corner |
 | vn_uv, vn_ch_uv | output noise from 10 Hz to 100 kHz of the model and of the transistors' .noise |
 | att500k_db, att1m_db, att2m_db, att5m_db | the model's attenuation |
-| att1m_ch_db, att2m_ch_db, att5m_ch_db | the transistors' attenuation at 1, 2 and 5 MHz, from ch's sweep at the same code |
+| att1m_ch_db, att2m_ch_db, att5m_ch_db | the transistors' attenuation at 1, 2 and 5 MHz, from .ac of the channel at the same code |
 | att1m_err_db, att2m_err_db, att5m_err_db, att_err_db | magnitude of the difference at each, and the worst of the three (row model_att_agree, at most 3 dB) |
 | snr_db, sinad_db | SNR (harmonics left out) and SINAD of a 1 Vpp tone at 1.34 kHz about 1.7 V, 8,192 samples at 1 MS/s, ideal 12-bit quantiser over 1.2 to 2.2 V |
 | snr_cs_db, snr_err_db | the transistors' SNR on the sampling capacitor (ch_cs_noise's estimate at the same code), and the magnitude of the difference (row model_snr_agree, at most 1 dB) |
@@ -121,7 +121,7 @@ The noise of each record is drawn with a fixed seed from the channel's density o
 
 ## 6 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S6 is the sign-off run of `.ci/run` on a clean clone of commit @@S6COMMIT@@ with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after @@S6SECONDS@@ s, and every open item is listed in signoff/pending. @@LATER@@ Run X4 is `make crossings` on commit 7c80ffb, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S6 is the sign-off run of `.ci/run` on a clean clone of commit 84e0a4d with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,145 s, and every open item is listed in signoff/pending. Later commits changed only README.md, doc/ and notes/. Run X4 is `make crossings` on commit 7c80ffb, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst value and its range over the five corners.
 
