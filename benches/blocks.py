@@ -64,9 +64,8 @@ GATE_WIDTH = 5.73
 # Cell files
 # ================================================================
 
-def body(file, subckt):
+def subckt_lines(text, subckt, where):
     """Device lines of one subcircuit, continuations joined and comments dropped."""
-    text = (CELLS / file).read_text()
     lines, inside, header = [], False, False
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()
@@ -84,11 +83,15 @@ def body(file, subckt):
             continue
         if line.startswith("+"):
             if not lines:
-                raise trim.RunError(f"{file}: continuation before any line in {subckt}")
+                raise trim.RunError(f"{where}: continuation before any line in {subckt}")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
-    raise trim.RunError(f"{file}: no subcircuit {subckt}")
+    raise trim.RunError(f"{where}: no subcircuit {subckt}")
+
+
+def body(file, subckt):
+    return subckt_lines((CELLS / file).read_text(), subckt, file)
 
 
 def ports(file, subckt):
@@ -193,12 +196,8 @@ def layout_caps(netlist):
 
     Coupling to a conveyor's own nets (xin_, xout_) is left out, because
     the port sweeps of the drawn conveyors already hold it."""
-    text = Path(netlist).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
-    if not match:
-        raise trim.RunError(f"{netlist} holds no cmult subcircuit")
     totals = {"c1": 0.0, "n": 0.0, "cn": 0.0, "nn": 0.0}
-    for line in match.group(0).splitlines():
+    for line in _drawn_lines(netlist):
         tokens = line.split()
         if len(tokens) < 4 or not tokens[0].lower().startswith("c"):
             continue
@@ -206,7 +205,7 @@ def layout_caps(netlist):
         try:
             farads = float(tokens[3])
         except ValueError:
-            raise trim.RunError(f"extracted capacitor line not read: {line.strip()}")
+            raise trim.RunError(f"extracted capacitor line not read: {line}")
         for node, across, key in (("n", "c", "c1"), ("nn", "cnz", "cn")):
             if node in (a, b):
                 other = b if a == node else a
@@ -255,20 +254,7 @@ OUTSIDE = {"vdda", "vssa", "vcm", "ib_in", "ib_out", "0", "trim0", "trim1", "tri
 
 
 def _drawn_lines(netlist):
-    text = Path(netlist).read_text()
-    match = re.search(r"(?ims)^\.subckt\s+cmult\s.*?^\.ends", text)
-    if not match:
-        raise trim.RunError(f"{netlist} holds no cmult subcircuit")
-    lines = []
-    for line in match.group(0).splitlines()[1:-1]:
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    return subckt_lines(Path(netlist).read_text(), "cmult", netlist)
 
 
 def _probe_drawn(lines):

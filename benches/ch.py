@@ -78,6 +78,7 @@ def measure(work, head, netlist, code, vccd):
         "gain_db": response.gain_db(freq, out, 10),
         "att500k_db": response.attenuation_db(freq, out, 500e3, 10),
         "att1m_db": response.attenuation_db(freq, out, 1e6, 10),
+        "att2m_db": response.attenuation_db(freq, out, 2e6, 10),
         "att5m_db": response.attenuation_db(freq, out, 5e6, 10),
         "vn_uv": noise.integrated_rms(spectrum.scale.real, spectrum["onoise_spectrum"].real, 10, 100e3) * 1e6,
         **stopband(work, head, netlist, code, vccd, response.gain_db(freq, out, 10)),

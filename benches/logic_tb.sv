@@ -71,6 +71,18 @@ module logic_tb;
         code  = ~value;
     endtask
 
+    // a 4 ns strobe centred on the edge of clk half a period on
+    task automatic strobe_across(input bit rising, input logic [3:0] value);
+        if (rising) @(negedge clk);
+        else        @(posedge clk);
+        #(Period / 2 - 2);
+        code  = value;
+        write = 1'b1;
+        #4;
+        write = 1'b0;
+        code  = ~value;
+    endtask
+
     // ---- stimulus --------------------------------------------------
     initial begin
         // reset with the clock running, before any write
@@ -102,25 +114,13 @@ module logic_tb;
         end
 
         // a write around a falling edge alone must not be taken
-        @(posedge clk);
-        #(Period / 2 - 2);
-        code  = 4'd6;
-        write = 1'b1;
-        #4;
-        write = 1'b0;
-        code  = 4'd9;
+        strobe_across(1'b0, 4'd6);
         @(posedge clk);
         #1;
         expect_code(4'd15, "write strobed across a falling edge");
 
         // a write around a rising edge alone must be taken
-        @(negedge clk);
-        #(Period / 2 - 2);
-        code  = 4'd3;
-        write = 1'b1;
-        #4;
-        write = 1'b0;
-        code  = 4'd12;
+        strobe_across(1'b1, 4'd3);
         @(negedge clk);
         #1;
         expect_code(4'd3, "write strobed across a rising edge");

@@ -95,16 +95,6 @@ def model_figures(built, freq):
     }
 
 
-def stopband(work, head, netlist, code, vccd, transistors):
-    """The transistors' attenuation at STOPBAND, from ch.measure where it gives it, else from a .ac run here."""
-    missing = [name for name in STOPBAND if name not in transistors]
-    if not missing:
-        return {name: transistors[name] for name in STOPBAND}
-    freq, out = ch.sweep(work, head, netlist, code, vccd, "attenuation", "attenuation.raw", "ac dec 40 10 10meg")
-    found = {name: response.attenuation_db(freq, out, STOPBAND[name], 10) for name in missing}
-    return {name: transistors.get(name, found.get(name)) for name in STOPBAND}
-
-
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -117,7 +107,7 @@ def main():
     at_cs, _, _ = cs_noise.measure(work, head, netlist, code, vccd)
     built, freq, summary = blocks.channel(work, head, netlist, code, vccd, temp, at_cs["gate_length_um"])
     transistors = ch.measure(work, head, netlist, code, vccd)
-    attenuation = stopband(work, head, netlist, code, vccd, transistors)
+    attenuation = {name: transistors[name] for name in STOPBAND}
     figures = model_figures(built, freq)
     figures.update(records(built, freq))
 
