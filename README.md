@@ -66,7 +66,7 @@ The register has the ports in the following table.
 
 Two command benches judge it, and `make logic` runs both. logic_tb compiles the register with benches/logic_tb.sv in Icarus. The testbench writes every code and reads it back at the pins, checks that a code on the bus without the strobe is not taken, asserts reset in the middle of a write, and counts a failure for every change of the pins out of reset that does not fall in the time step of a rising edge of clk, so a register clocked on the falling edge fails. It prints `failures` and `unknown_outputs`, the count of x or z seen at the pins at any change or clock edge from the first assertion of reset. logic_flow runs the stock OpenROAD flow on sky130hd with the settings in rtl/flow/ to a routed block in a 60 x 60 um die, and times it with a 5 % derate at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners. It prints `violations`, the sum of the flow's counts of routing DRC, antenna, slew, capacitance, fanout, setup and hold violations, and `setup_slack_ns` and `hold_slack_ns`, each the worst of the two corners. A bench whose tool is missing, whose run stops or whose report lacks a figure exits non-zero and prints no figure.
 
-The benches printed the figures in the following table in run S6 (section 6). logic_tb takes about 2 s and logic_flow about 2 minutes on two threads.
+The benches printed the figures in the following table in run S6 (section 6).
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
