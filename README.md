@@ -121,7 +121,7 @@ The noise of each record is drawn with a fixed seed from the channel's density o
 
 ## 6 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S6 is the sign-off run of `.ci/run` on a clean clone of commit 84e0a4d with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,145 s, and every open item is listed in signoff/pending. Later commits changed only README.md, doc/ and notes/. Run X4 is `make crossings` on commit 7c80ffb, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S6 is the sign-off run of `.ci/run` on a clean clone of commit 84e0a4d with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,145 s, and every open item is listed in signoff/pending. Commits d54b0df and c1ffbe4 then simplified the model bench, the netlist reader of benches/blocks.py and logic_tb without changing what they measure. Run S7, the same run on a clean clone of c1ffbe4, ended with rc 0 after 952 s and gave every figure of S6 unchanged. Later commits changed only README.md and notes/. Run X4 is `make crossings` on commit 7c80ffb, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst value and its range over the five corners.
 

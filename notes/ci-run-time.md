@@ -20,3 +20,5 @@ None was made to ch_tran. Halving the CPU of the record would need fewer samplin
 Run S5 (`.ci/run` on a clean clone of commit 7c80ffb, with nothing else started on the machine) took 1,174 s: 913 s for the spec check of signoff/ormcap.toml and 213 s for its faults check. ch_tran took 579 to 683 s a corner, read from the times of its run folders, against 1,342 to 1,565 s in run S4, with the same step ceiling. Why it ran faster than in S4 was not split out: the channel gained the pole before ota_buf since S4, and what else ran on the machine during S4 is not recorded. The 30 minutes are met in S5, so the row left signoff/pending.
 
 Run S6 (commit 84e0a4d) took 1,145 s: 895 s for the spec check of signoff/ormcap.toml and 198 s for its faults check.
+
+Run S7 (commit c1ffbe4) took 952 s: 736 s for the spec check of signoff/ormcap.toml and 176 s for its faults check.
