@@ -25,14 +25,21 @@ xrs2 rs1 yin vssa sky130_fd_pr__res_high_po_0p35 l=9.09
 xin  yin  ys_in  nn z  zs_in  vcm ib_in  vdda vssa vcii_p_core
 xout yout ys_out nx zo zs_out vcm ib_out vdda vssa vcii_m_core
 
-* ---- R2, four 12.5 kOhm units -----------------------------------
-xr2_1 z     r2_1  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
-xr2_2 r2_1  r2_2  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
-xr2_3 r2_2  r2_3  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
-xr2_4 r2_3  yout  vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+* ---- R2, eight 12.5 kOhm units (100 kOhm) ------------------------
+* xin's X carries twice its Y current (cells/vcii_p.sp), and R2 at
+* 100 kOhm keeps k = 2 R3/R2 over the range of the trim code. R2's own
+* noise current and the Z buffer's peaks are half as large.
+xr2_1 z r2_1 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_2 r2_1 r2_2 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_3 r2_2 r2_3 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_4 r2_3 r2_4 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_5 r2_4 r2_5 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_6 r2_5 r2_6 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_7 r2_6 r2_7 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
+xr2_8 r2_7 yout vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 
 * ---- R3, 18 fixed units from N -----------------------------------
-* R3 = 18 + 2 code units of R2 / 4, so k = 4.5 to 12.0 in steps of 0.5.
+* R3 = 18 + 2 code units, so k = 2 R3/R2 = 4.5 to 12.0 in steps of 0.5.
 * The fixed part keeps Ceq at code 5 above 7.5 C1 at ff, and is centred
 * on the channel with the 6 pF pole before ota_buf, which adds to the
 * load at n1 in band: the trim search picks code 1 at ss, 5 at tt and

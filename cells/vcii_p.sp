@@ -38,26 +38,31 @@ xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=3 as=3 pd=1
 * current. It settles where the degenerated PMOS and NMOS currents are
 * equal (0.43 to 1.06 uA over the corners), so the
 * path is class AB. W/L of 10 keeps them near weak inversion for gm.
+* The X pair is twice the Y pair (W and current), so X carries twice the
+* Y current: xin's X noise reaches n multiplied by k, and at a gain of
+* two the X side's resistor noise is halved in power and R3 is halved,
+* with no more resistor poly than a unity mirror.
 xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 
-* about 0.7 MOhm, 0.4 to 0.8 V at rest: the ratio is set by these
-* resistors in band
+* about 0.7 MOhm on the Y side, 0.4 to 0.8 V at rest, and half that on
+* the X side: the current gain of two is set by these resistors in band
 xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=800
 xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
-xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=800
-xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
+xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=400
+xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=400
 
 * 0.5 pF gate-capacitor bypass, so each device keeps its own gm at MHz
 * and carries the large peaks of out-of-band tones. Both halves need it:
 * with the NMOS sources unbypassed, a 0.5 V tone at 1 MHz drove the gate
-* line to 2.8 V at ss_hot and left 6 mV of DC at out.
+* line to 2.8 V at ss_hot and left 6 mV of DC at out. The X side's is
+* 1 pF, for the same time constant on half the resistance.
 xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcpx   vssa spx  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=17 ad=3 as=3 pd=11 ps=11
 xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
-xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
+xcnx   vdda snx  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=17 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Z buffer
