@@ -6,8 +6,11 @@
 corner's own supply and temperature."""
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -65,14 +68,59 @@ def stopband(work, head, netlist, code, vccd, reference_db):
     return {"stop_db": stop_db, "stop_mhz": stop_hz / 1e6, "image_db": image_db, "image_mhz": image_hz / 1e6}
 
 
+# ---- noise shares at out -------------------------------------------
+# Each device's total is "onoise.PATH" (MOS) or "onoise_PATH" (resistors),
+# each of its generators the same with a suffix. The first pattern that
+# matches names the part; both multipliers count together.
+PARTS = {
+    "xin":       r"xcore\.xcm[12]\.xin\.",
+    "xout":      r"xcore\.xcm[12]\.xout\.",
+    "cmult_r":   r"xcore\.xcm[12]\.",
+    "rf":        r"xcore\.xrf[12]_\d",
+    "pole":      r"xcore\.xrp1_\d",
+    "ota_buf":   r"xcore\.xbuf\.",
+    "adc_drv":   r"xcore\.xdrv\.",
+    "bias_tree": r"xcore\.xbias\.",
+}
+GENERATOR = re.compile(r"(\.(rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|id|1overf|igs|igd|igb|corl)|_(thermal|1overf))$")
+# The holding sampler's fully-on well switches read as NaN in .noise
+# (notes/sampler-noise-nan.md); they are the only vectors that may be left out.
+DROPPABLE = re.compile(r"^onoise\.m\.xsamp\.")
+SHARE_TOLERANCE = 0.01
+
+
+def parts(plot, low_hz, high_hz):
+    """Power share of each part in the band, and the density of each part, from a .noise run with every device written."""
+    for name in plot.dropped:
+        if not DROPPABLE.search(name.lower()):
+            raise response.MeasureError(f"noise vector {name} is not finite")
+    freq = plot.scale.real
+    total = noise.integrated_rms(freq, plot["onoise_spectrum"].real, low_hz, high_hz) ** 2
+    power = {part: np.zeros(len(freq)) for part in (*PARTS, "other")}
+    for name in plot.names[1:]:
+        lowered = name.lower()
+        if lowered in ("onoise_spectrum", "inoise_spectrum") or GENERATOR.search(lowered):
+            continue
+        device = lowered.removeprefix("onoise.").removeprefix("onoise_")
+        part = next((part for part, pattern in PARTS.items() if re.search(pattern, device)), "other")
+        power[part] += plot[name].real ** 2
+    density = {part: np.sqrt(value) for part, value in power.items()}
+    shares = {part: noise.integrated_rms(freq, value, low_hz, high_hz) ** 2 / total
+              for part, value in density.items() if np.any(value > 0)}
+    if abs(sum(shares.values()) - 1) > SHARE_TOLERANCE:
+        raise response.MeasureError(f"noise parts add up to {sum(shares.values()):.4f} of the total")
+    return shares, density
+
+
 def measure(work, head, netlist, code, vccd):
     freq, out = sweep(work, head, netlist, code, vccd, "response", "ac.raw", "ac dec 40 10 10meg")
     channel = trim.CHANNEL.format(root=trim.ROOT, **trim.bits(code, vccd))
     trim.run(work, "noise", "\n".join([
         f"* channel noise\n{head}\n.include {netlist}", channel,
-        ".control", "set filetype=binary", "noise v(out) vin dec 40 10 100k", "setplot noise1",
-        "write noise.raw onoise_spectrum", ".endc", ".end"]))
-    spectrum = raw.plot(work / "noise.raw", "Noise Spectral")
+        ".control", "set filetype=binary", "noise v(out) vin dec 40 10 100k 1", "setplot noise1",
+        "write noise.raw all", ".endc", ".end"]))
+    spectrum = raw.plot(work / "noise.raw", "Noise Spectral", drop_nonfinite=True)
+    shares, _ = parts(spectrum, 10, 100e3)
     return {
         "f3db_khz": response.corner_hz(freq, out, reference_hz=10) / 1e3,
         "gain_db": response.gain_db(freq, out, 10),
@@ -82,6 +130,7 @@ def measure(work, head, netlist, code, vccd):
         "att5m_db": response.attenuation_db(freq, out, 5e6, 10),
         "vn_uv": noise.integrated_rms(spectrum.scale.real, spectrum["onoise_spectrum"].real, 10, 100e3) * 1e6,
         **stopband(work, head, netlist, code, vccd, response.gain_db(freq, out, 10)),
+        **{f"share_{part}_pct": share * 100 for part, share in shares.items()},
     }
 
 

@@ -18,6 +18,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ch  # noqa: E402
 from meas import raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -101,12 +104,32 @@ def stopband(run, title):
 
 
 # ---- output noise density -----------------------------------------
+# Left: the total at every corner. Right: each part's density at the
+# corner of the most noise in band, as ch groups them.
+PART_LABELS = {"xin": "xin (both multipliers)", "xout": "xout (both)", "cmult_r": "R2, R3, Rs, damping",
+               "rf": "RF sections", "pole": "pole before ota_buf", "ota_buf": "ota_buf", "adc_drv": "adc_drv"}
+
+
 def noise(run, title):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        plot = raw.plot(bench_file(run, "ch", corner, "noise.raw"), "Noise Spectral")
-        axis.loglog(plot.scale.real, plot["onoise_spectrum"].real * 1e9, STYLE[corner], label=corner)
-    finish(figure, axis, "noise.png", f"Output noise density, extracted multiplier ({title})",
+    figure, (total, split) = plt.subplots(1, 2, figsize=(2 * SIZE[0], SIZE[1]), sharey=True)
+    plots = {corner: raw.plot(bench_file(run, "ch", corner, "noise.raw"), "Noise Spectral", drop_nonfinite=True)
+             for corner in CORNERS}
+    rms = {}
+    for corner, plot in plots.items():
+        freq = plot.scale.real
+        total.loglog(freq, plot["onoise_spectrum"].real * 1e9, STYLE[corner], label=corner)
+        rms[corner] = ch.noise.integrated_rms(freq, plot["onoise_spectrum"].real, 10, 100e3)
+    worst = max(rms, key=rms.get)
+    _, density = ch.parts(plots[worst], 10, 100e3)
+    freq = plots[worst].scale.real
+    split.loglog(freq, plots[worst]["onoise_spectrum"].real * 1e9, "k-", label="total")
+    for part, label in PART_LABELS.items():
+        split.loglog(freq, density[part] * 1e9, label=label)
+    split.set_title(f"each part at {worst}", fontsize=9)
+    split.set_xlabel("frequency (Hz)")
+    split.grid(True, which="both", linewidth=0.3)
+    split.legend(fontsize=7)
+    finish(figure, total, "noise.png", f"Output noise density, extracted multiplier ({title})",
            "frequency (Hz)", "noise at out (nV/rtHz)")
 
 

@@ -9,11 +9,12 @@ class RawError(ValueError):
 
 
 class Plot:
-    def __init__(self, name, kind, names, data):
+    def __init__(self, name, kind, names, data, dropped=()):
         self.name = name
         self.kind = kind
         self.names = names
         self.data = data
+        self.dropped = list(dropped)
 
     def __getitem__(self, key):
         lowered = [n.lower() for n in self.names]
@@ -64,8 +65,13 @@ def _count(fields, key):
         raise RawError(f"header has no valid '{key}'")
 
 
-def read(path):
-    """All plots of an ngspice raw file, binary or ASCII; anything short or garbled raises RawError."""
+def read(path, drop_nonfinite=False):
+    """All plots of an ngspice raw file, binary or ASCII; anything short or garbled raises RawError.
+
+    A non-finite value raises RawError too, unless drop_nonfinite is set:
+    then each vector that holds one is left out of its plot and named in
+    the plot's dropped list, for the caller to judge. The scale is never
+    dropped."""
     with open(path, "rb") as handle:
         blob = handle.read()
     if not blob.startswith(b"Title:"):
@@ -99,9 +105,15 @@ def read(path):
         else:
             data, pos = _ascii_values(blob, pos, npoints, nvars, complex_data, path)
 
-        if not np.all(np.isfinite(data)):
-            raise RawError(f"{path}: non-finite values in plot {fields.get('Plotname')}")
-        plots.append(Plot(fields.get("Plotname", ""), "complex" if complex_data else "real", names, data))
+        dropped = []
+        finite = np.all(np.isfinite(data), axis=0)
+        if not np.all(finite):
+            if not drop_nonfinite or not finite[0]:
+                raise RawError(f"{path}: non-finite values in plot {fields.get('Plotname')}")
+            dropped = [name for name, ok in zip(names, finite) if not ok]
+            names = [name for name, ok in zip(names, finite) if ok]
+            data = data[:, finite]
+        plots.append(Plot(fields.get("Plotname", ""), "complex" if complex_data else "real", names, data, dropped))
 
     if not plots:
         raise RawError(f"{path}: no plot")
@@ -141,9 +153,9 @@ def _ascii_values(blob, pos, npoints, nvars, complex_data, path):
     return data, pos + consumed
 
 
-def plot(path, name_start):
+def plot(path, name_start, drop_nonfinite=False):
     """The one plot whose name starts with name_start (for example 'AC', 'Noise Spectral')."""
-    found = [p for p in read(path) if p.name.lower().startswith(name_start.lower())]
+    found = [p for p in read(path, drop_nonfinite) if p.name.lower().startswith(name_start.lower())]
     if len(found) != 1:
         raise RawError(f"{path}: {len(found)} plots named '{name_start}...'")
     return found[0]

@@ -76,3 +76,29 @@ def test_not_a_raw_file_fails(tmp_path):
 def test_missing_vector_fails(rc_raw):
     with pytest.raises(raw.RawError):
         raw.plot(rc_raw[0], "AC")["v(out)"]
+
+
+def nan_in_vector(rc_raw, tmp_path):
+    """The binary file with the first value of v(a) set to NaN."""
+    blob = bytearray(rc_raw[0].read_bytes())
+    names = raw.plot(rc_raw[0], "AC").names
+    assert names[1] == "v(a)"
+    start = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    # complex values, two doubles a variable: the real part of variable 1 at point 0
+    offset = start + 1 * 16
+    blob[offset:offset + 8] = np.array([np.nan], dtype="<f8").tobytes()
+    bad = tmp_path / "nan.raw"
+    bad.write_bytes(bytes(blob))
+    return bad
+
+
+def test_nonfinite_vector_fails(rc_raw, tmp_path):
+    with pytest.raises(raw.RawError):
+        raw.read(nan_in_vector(rc_raw, tmp_path))
+
+
+def test_nonfinite_vector_dropped_and_named(rc_raw, tmp_path):
+    plot = raw.plot(nan_in_vector(rc_raw, tmp_path), "AC", drop_nonfinite=True)
+    assert plot.dropped == ["v(a)"]
+    assert "v(a)" not in plot.names
+    assert np.allclose(plot["v(b)"], expected_b(plot.scale.real), rtol=1e-4, atol=1e-9)
