@@ -17,7 +17,7 @@ snap internal
 # Rules, in internal units
 # ================================================================
 set finger_max  10.0    ;# um of MOS width per finger
-set res_finger  25.0    ;# um of poly per resistor finger
+set res_finger  [expr {50.0 / 3}] ;# most um of poly per resistor finger
 set gap         100     ;# device to device
 set gap_nwell   300     ;# n-well to another device
 set gap_wells   480     ;# n-wells on different nets
@@ -111,6 +111,20 @@ foreach port [dict get $cells cmult ports] { dict set top_ports $port $port }
 if {[dict get $cells cmult ports] ne $ports} { error "cmult's pins differ from the list drawn" }
 flatten $cells cmult "" $top_ports
 
+# Folded fingers share their inner diffusion, which must lie within the
+# latch-up reach of the taps at a device's sides. A transistor whose
+# middle stripe would lie farther is drawn as one device per finger, in
+# parallel, named NAME_1, NAME_2 and so on, with room for a tap between.
+dict for {name device} $devices {
+    if {[dict get $device kind] ni {nfet pfet}} { continue }
+    set nf [expr {int(ceil([dict get $device w] / $finger_max - 1e-9))}]
+    if {$nf / 2 * ([dict get $device l] + 0.6) < $reach * 0.005} { continue }
+    dict unset devices $name
+    for {set k 1} {$k <= $nf} {incr k} {
+        dict set devices ${name}_$k [dict replace $device w [expr {[dict get $device w] / double($nf)}]]
+    }
+}
+
 # ================================================================
 # Resistor banks
 # ================================================================
@@ -169,17 +183,54 @@ foreach unit [concat {*}[dict values $units]] {
 }
 bank array $unit_l [concat {{vssa vssa}} $left $right {{vssa vssa}}] [concat {*}[dict values $units]]
 
+# ---- matched banks ---------------------------------------------------
+# xin's degeneration resistors set its current gain by their ratio, so
+# each polarity's Y and X resistors share one bank of equal fingers,
+# each split into parts of an even finger count in the order listed
+# (Y X Y Y X Y: both centroids at the bank's middle), with a dummy at
+# each end.
+set matched {
+    xin_xrp {xin_xrpy xin_xrpx xin_xrpy xin_xrpy xin_xrpx xin_xrpy}
+    xin_xrn {xin_xrny xin_xrnx xin_xrny xin_xrny xin_xrnx xin_xrny}
+}
+
+# the nets through a resistor's fingers, its ends outermost
+proc series {name count} {
+    global devices
+    lassign [dict get $devices $name nets] a b
+    set nets [list $a]
+    for {set k 1} {$k < $count} {incr k} { lappend nets $name.$k }
+    return [lappend nets $b]
+}
+
+foreach {name order} $matched {
+    set lengths {}
+    foreach device [lsort -unique $order] {
+        set count [finger_count [dict get $devices $device l]]
+        set parts [llength [lsearch -all -exact $order $device]]
+        if {$count % (2 * $parts)} { error "$device: $count fingers do not make $parts even parts" }
+        lappend lengths [expr {double([dict get $devices $device l]) / $count}]
+        dict set rest $device [series $device $count]
+        dict set step $device [expr {$count / $parts}]
+    }
+    if {[llength [lsort -unique -real $lengths]] != 1} { error "$name: fingers of unequal length $lengths" }
+    set fingers {{vssa vssa}}
+    foreach device $order {
+        set nets [dict get $rest $device]
+        lappend fingers {*}[chain [lrange $nets 0 [dict get $step $device]]]
+        dict set rest $device [lrange $nets [dict get $step $device] end]
+    }
+    bank $name [lindex $lengths 0] [lappend fingers {vssa vssa}] [lsort -unique $order]
+}
+
 # ---- other resistors --------------------------------------------
 # Rs is one bank of its two units, each other resistor a bank of its own.
 bank xrs [dict get $devices xrs1 l] [chain {c rs1 yin}] {xrs1 xrs2}
+set banked [concat {*}[lmap spec [dict values $banks] { dict get $spec members }]]
 dict for {name device} $devices {
-    if {[dict get $device kind] ne "res" || [regexp {^x(r2_|r3_|t\d_|rs\d)} $name]} { continue }
+    if {[dict get $device kind] ne "res" || $name in $banked} { continue }
     set count [finger_count [dict get $device l]]
-    lassign [dict get $device nets] a b
-    set nets [list $a]
-    for {set k 1} {$k < $count} {incr k} { lappend nets $name.$k }
-    lappend nets $b
-    bank $name [expr {double([dict get $device l]) / $count}] [chain $nets] [list $name]
+    bank $name [expr {double([dict get $device l]) / $count}] [chain [series $name $count]] [list $name]
 }
 
 # ================================================================
@@ -188,14 +239,14 @@ dict for {name device} $devices {
 # Rows bottom up, in pairs about a channel: even rows face up, odd rows
 # face down.
 set rows {
-    {xin_xrpy xin_xrny xin_xrpx}
-    {xin_xrnx xout_xrpy xout_xrny xout_xrpi xout_xrni xout_xrpd xout_xrpo xout_xrnd xout_xrno xin_xrz xout_xrz xrcn xrs xrd1}
-    {xsw3 xsw2 xsw1 xsw0 array xin_xmb xin_xmt1 xin_xmt3}
-    {xin_xm1 xin_xm2 xin_xm6 xin_xm7 xin_xmt4 xin_xcg xin_xmny}
-    {xin_xcpy xin_xcpx xin_xmnx xin_xmpy xin_xmpx xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
-    {xout_xm1 xout_xm2 xout_xcgn xout_xmny xout_xmni xout_xmnd xout_xmno xout_xm6 xout_xm7 xout_xmb}
-    {xout_xcpy xout_xcpi xout_xmt1 xout_xmt3 xout_xmt4 xout_xcgp xout_xm8 xout_xm9 xout_xm10 xin_xcny}
-    {xout_xcny xout_xcni xout_xm3 xout_xm4 xout_xmpy xout_xmpi xout_xmpd xout_xmpo xin_xcnx}
+    {xin_xrp xout_xrpy xout_xrpi xout_xrpd xout_xrpo xin_xrz xrs xrd1}
+    {xin_xcpy xin_xmpy xin_xmpx xin_xcpx_1 xin_xcpx_2 xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
+    {xin_xrn xout_xrny xout_xrni xout_xrnd xout_xrno xout_xrz xrcn}
+    {xin_xm1 xin_xm2 xin_xmny xin_xmnx xin_xcny xin_xcnx_1 xin_xcnx_2}
+    {xsw3 xsw2 xsw1 xsw0 array xout_xmb xout_xmt1 xout_xm3 xout_xm4}
+    {xout_xmt4 xout_xcpy xout_xmpy xout_xmpi xout_xcpi xout_xcny xout_xcni}
+    {xin_xm6 xin_xm7 xin_xmt4 xin_xcg xin_xmb xin_xmt1 xin_xmt3 xout_xm1 xout_xmny xout_xmni xout_xmt3}
+    {xout_xm2 xout_xm6 xout_xm7 xout_xcgn xout_xmnd xout_xmno xout_xcgp xout_xmpd xout_xmpo xout_xm8 xout_xm9 xout_xm10}
 }
 
 # MIM plates stand in two columns over the rows, each with its tabs
