@@ -106,22 +106,24 @@ proc flatten {cells cell prefix outer} {
     }
 }
 set cells [read_cells $schematic]
-set top_ports {}
-foreach port [dict get $cells cmult ports] { dict set top_ports $port $port }
 if {[dict get $cells cmult ports] ne $ports} { error "cmult's pins differ from the list drawn" }
-flatten $cells cmult "" $top_ports
+flatten $cells cmult "" [concat {*}[lmap port $ports { list $port $port }]]
 
 # Folded fingers share their inner diffusion, which must lie within the
 # latch-up reach of the taps at a device's sides. A transistor whose
 # middle stripe would lie farther is drawn as one device per finger, in
 # parallel, named NAME_1, NAME_2 and so on, with room for a tap between.
+# Each transistor gets its finger count nf here.
 dict for {name device} $devices {
     if {[dict get $device kind] ni {nfet pfet}} { continue }
     set nf [expr {int(ceil([dict get $device w] / $finger_max - 1e-9))}]
-    if {$nf / 2 * ([dict get $device l] + 0.6) < $reach * 0.005} { continue }
+    if {$nf / 2 * ([dict get $device l] + 0.6) < $reach * 0.005} {
+        dict set devices $name nf $nf
+        continue
+    }
     dict unset devices $name
     for {set k 1} {$k <= $nf} {incr k} {
-        dict set devices ${name}_$k [dict replace $device w [expr {[dict get $device w] / double($nf)}]]
+        dict set devices ${name}_$k [dict replace $device w [expr {[dict get $device w] / double($nf)}] nf 1]
     }
 }
 
@@ -298,7 +300,7 @@ proc read_cell {cell} {
             dict set found fixed [list $a $b]
         }
         if {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+)} $line -> a b]} {
-            set low [expr {[dict exists $found low] ? [dict get $found low] : [list $a $b]}]
+            set low [lookup $found low [list $a $b]]
             dict set found low [list [expr {min($a, [lindex $low 0])}] [expr {min($b, [lindex $low 1])}]]
         }
     }
@@ -307,8 +309,9 @@ proc read_cell {cell} {
     return $found
 }
 
-proc layer {shapes name} {
-    return [expr {[dict exists $shapes $name] ? [dict get $shapes $name] : {}}]
+# a dictionary's entry, or a default where it has none
+proc lookup {values key {default {}}} {
+    return [expr {[dict exists $values $key] ? [dict get $values $key] : $default}]
 }
 
 proc touching {rect rects} {
@@ -399,34 +402,22 @@ proc to_parent {inst x y} {
     return [list [expr {$x + [dict get $m tx]}] [expr {$y + [dict get $m ty]}]]
 }
 
-# ---- transistors ----------------------------------------------------
+# transistors and MIM plates, then the resistor banks
 dict for {name device} $devices {
-    set kind [dict get $device kind]
-    if {$kind ni {nfet pfet}} { continue }
-    set w [dict get $device w]
-    set nf [expr {int(ceil($w / $finger_max - 1e-9))}]
-    generate $name sky130_fd_pr__${kind}_g5v0d10v5 \
-        [list w [expr {$w / double($nf)}] l [dict get $device l] nf $nf topc 1 botc 0 guard 0]
+    dict with device {
+        switch $kind {
+            nfet - pfet { generate $name sky130_fd_pr__${kind}_g5v0d10v5 [list w [expr {$w / double($nf)}] l $l nf $nf topc 1 botc 0 guard 0] }
+            mim { generate $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l wmax [expr {max($w, 30.0)}] lmax [expr {max($l, 30.0)}]] }
+        }
+    }
 }
-
-# ---- resistors --------------------------------------------------------
 dict for {name spec} $banks {
-    generate $name sky130_fd_pr__res_high_po_0p35 \
-        [list l [format %.4f [dict get $spec l]] nx [llength [dict get $spec fingers]]]
-}
-
-# ---- MIM plates ---------------------------------------------------------
-dict for {name device} $devices {
-    if {[dict get $device kind] ne "mim"} { continue }
-    set w [dict get $device w]
-    set l [dict get $device l]
-    generate $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l wmax [expr {max($w, 30.0)}] lmax [expr {max($l, 30.0)}]]
+    generate $name sky130_fd_pr__res_high_po_0p35 [list l [format %.4f [dict get $spec l]] nx [llength [dict get $spec fingers]]]
 }
 
 set in_rows [concat {*}$rows]
-
 foreach inst [dict keys $made] {
-    set kind [expr {[dict exists $devices $inst] ? [dict get $devices $inst kind] : "res"}]
+    set kind [dict get [lookup $devices $inst {kind res}] kind]
     if {$kind ne "mim" && [llength [lsearch -all -exact $in_rows $inst]] != 1} { error "$inst must stand in exactly one row" }
 }
 set placed_devices [concat [dict keys $made] {*}[lmap spec [dict values $banks] { dict get $spec members }]]
@@ -441,7 +432,7 @@ dict for {name device} $devices {
 # from which a metal2 stub rises. how is stripe, gate, ring, head or
 # jog (a bottom head, whose stub rises half a finger pitch to the side).
 proc ring_corner {r} {
-    set taps [concat [layer $r mvpsubdiffcont] [layer $r mvnsubdiffcont] [layer $r psubdiffcont]]
+    set taps [concat [lookup $r mvpsubdiffcont] [lookup $r mvnsubdiffcont] [lookup $r psubdiffcont]]
     set x [lindex [lsort -integer -index 0 $taps] 0]
     set y [lindex [lsort -integer -index 3 $taps] end]
     return [list [centre [lindex $x 0] [lindex $x 2]] [centre [lindex $y 1] [lindex $y 3]]]
@@ -453,11 +444,11 @@ proc pins_of {inst draw} {
     set pins {}
     if {[dict exists $devices $inst] && [dict get $devices $inst kind] in {nfet pfet}} {
         lassign [dict get $devices $inst nets] d g s b
-        set diffc [concat [layer $r mvndiffc] [layer $r mvpdiffc]]
+        set diffc [concat [lookup $r mvndiffc] [lookup $r mvpdiffc]]
         set stripes {}
         set gates {}
-        foreach v [layer $r viali] {
-            if {[touching $v [layer $r polycont]]} { lappend gates $v } elseif {[touching $v $diffc]} { lappend stripes $v }
+        foreach v [lookup $r viali] {
+            if {[touching $v [lookup $r polycont]]} { lappend gates $v } elseif {[touching $v $diffc]} { lappend stripes $v }
         }
         set k 0
         foreach v [lsort -integer -index 0 $stripes] {
@@ -475,26 +466,29 @@ proc pins_of {inst draw} {
     } elseif {[dict exists $banks $inst]} {
         set fingers [dict get $banks $inst fingers]
         set heads {}
-        foreach v [layer $r viali] {
-            if {[touching $v [layer $r xpolycontact]]} { lappend heads $v }
+        foreach v [lookup $r viali] {
+            if {[touching $v [lookup $r xpolycontact]]} { lappend heads $v }
         }
         set tops [lsort -integer -index 0 [lmap v $heads { expr {[lindex $v 1] > 0 ? $v : [continue]} }]]
         set bottoms [lsort -integer -index 0 [lmap v $heads { expr {[lindex $v 1] < 0 ? $v : [continue]} }]]
         if {[llength $tops] != [llength $fingers]} { error "$inst: [llength $tops] heads for [llength $fingers] fingers" }
+        # a dummy finger has one net on both heads: a metal1 bar along it
+        foreach finger $fingers top $tops bottom $bottoms {
+            if {$draw && [lindex $finger 0] eq [lindex $finger 1]} {
+                set x [centre [lindex $top 0] [lindex $top 2]]
+                lassign [to_parent $inst [expr {$x - 25}] [lindex $bottom 1]] ax ay
+                lassign [to_parent $inst [expr {$x + 25}] [lindex $top 3]] bx by
+                paint_box m1 $ax $ay $bx $by
+            }
+        }
         # strap groups: runs of neighbouring heads on one side with one net
         set groups {}
         foreach side {0 1} rects [list $tops $bottoms] {
-            set run {}
-            for {set k 0} {$k <= [llength $fingers]} {incr k} {
-                set net [expr {$k < [llength $fingers] ? [lindex $fingers $k $side] : ""}]
-                if {[llength $run] && $net ne [lindex $run 0]} {
-                    lappend groups $run
-                    set run {}
-                }
-                if {$net ne ""} {
-                    if {![llength $run]} { set run [list $net $side] }
-                    lappend run [lindex $rects $k]
-                }
+            set last ""
+            foreach finger $fingers rect $rects {
+                set net [lindex $finger $side]
+                if {$net eq $last} { lset groups end [linsert [lindex $groups end] end $rect] } else { lappend groups [list $net $side $rect] }
+                set last $net
             }
         }
         foreach group $groups {
@@ -519,25 +513,6 @@ proc pins_of {inst draw} {
     return $pins
 }
 
-# A dummy finger has one net on both heads: a metal1 bar along it.
-proc short_dummies {inst} {
-    global banks made
-    set r [read_cell [dict get $made $inst cell]]
-    set heads [lsort -integer -index 0 [lmap v [layer $r viali] { expr {[touching $v [layer $r xpolycontact]] ? $v : [continue]} }]]
-    set k 0
-    foreach finger [dict get $banks $inst fingers] {
-        if {[lindex $finger 0] eq [lindex $finger 1]} {
-            set column [lmap v $heads { expr {abs([lindex $v 0] - [lindex $heads [expr {2 * $k}] 0]) < 10 ? $v : [continue]} }]
-            set x [centre [lindex $column 0 0] [lindex $column 0 2]]
-            set ys [concat {*}[lmap v $column { list [lindex $v 1] [lindex $v 3] }]]
-            lassign [to_parent $inst [expr {$x - 25}] [tcl::mathfunc::min {*}$ys]] ax ay
-            lassign [to_parent $inst [expr {$x + 25}] [tcl::mathfunc::max {*}$ys]] bx by
-            paint_box m1 $ax $ay $bx $by
-        }
-        incr k
-    }
-}
-
 # ================================================================
 # Rows
 # ================================================================
@@ -550,12 +525,11 @@ proc class_of {inst} {
     if {[dict exists $taps $inst]} {
         return [expr {[dict get $taps $inst well] eq "n" ? "pfet:[dict get $taps $inst net]" : "nfet"}]
     }
-    if {![dict exists $devices $inst]} { return other }
-    switch [dict get $devices $inst kind] {
-        pfet { return "pfet:[lindex [dict get $devices $inst nets] 3]" }
-        nfet { return nfet }
+    switch [dict get [lookup $devices $inst {kind other}] kind] {
+        pfet    { return "pfet:[lindex [dict get $devices $inst nets] 3]" }
+        nfet    { return nfet }
+        default { return other }
     }
-    return other
 }
 
 proc spacing {left right} {
@@ -572,22 +546,13 @@ proc spacing {left right} {
 
 # x of every instance; rows start at x = 0. A tap opens every run of
 # transistors, and more follow so that no diffusion lies farther than
-# the latch-up reach from one.
-proc new_tap {class} {
-    global taps
-    set tap tap[dict size $taps]
-    if {$class eq "nfet"} {
-        dict set taps $tap [dict create net vssa well p]
-    } else {
-        dict set taps $tap [dict create net [string range $class 5 end] well n]
-    }
-    return $tap
-}
-
-# A tap after the item "before", at the running x of the row
+# the latch-up reach from one. put_tap adds one after the item
+# "before", at the running x of the row.
 proc put_tap {class before} {
+    global taps
     upvar x x reached reached items items row_x row_x
-    set tap [new_tap $class]
+    set tap tap[dict size $taps]
+    dict set taps $tap [expr {$class eq "nfet" ? {net vssa well p} : [list net [string range $class 5 end] well n]}]
     set x [expr {$x + [spacing $before $tap]}]
     dict set row_x $tap $x
     set reached [expr {$x + [width_of $tap] / 2}]
@@ -678,7 +643,6 @@ proc place_row {index base draw} {
         place $inst [dict get $row_x $inst] $base
         if {$index % 2} { flip $inst y }
         lappend pins {*}[pins_of $inst $draw]
-        if {$draw && [dict exists $banks $inst]} { short_dummies $inst }
     }
     return $pins
 }
@@ -752,17 +716,12 @@ proc stub_x {pin} {
 # first line at or above lowest where the span is free
 proc fit {linesVar lo hi lowest} {
     upvar $linesVar lines
-    set line $lowest
-    while 1 {
-        set free 1
-        foreach span [expr {[dict exists $lines $line] ? [dict get $lines $line] : {}}] {
-            if {$lo < [lindex $span 1] + 100 && [lindex $span 0] < $hi + 100} { set free 0; break }
-        }
-        if {$free} {
+    for {set line $lowest} {1} {incr line} {
+        set clash [lmap span [lookup $lines $line] { expr {$lo < [lindex $span 1] + 100 && [lindex $span 0] < $hi + 100 ? 1 : [continue]} }]
+        if {![llength $clash]} {
             dict lappend lines $line [list $lo $hi]
             return $line
         }
-        incr line
     }
 }
 
@@ -778,13 +737,9 @@ for {set index 0} {$index < [llength $rows]} {incr index 2} {
             set net [lindex $pin 0]
             if {![dict exists $channel_nets $net] || $here ni [dict get $channel_nets $net]} { continue }
             set x [stub_x $pin]
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] lo hi
-                dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-            } else {
-                dict set spans $net [list $x $x]
-            }
-            dict set sides $net [expr {([dict exists $sides $net] ? [dict get $sides $net] : 0) | $side}]
+            lassign [lookup $spans $net [list $x $x]] lo hi
+            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            dict set sides $net [expr {[lookup $sides $net 0] | $side}]
         }
     }
     dict for {net span} $spans {
@@ -799,7 +754,7 @@ for {set index 0} {$index < [llength $rows]} {incr index 2} {
 
     # middle order: net a below net b
     set below {}
-    foreach net [expr {[dict exists $band middle] ? [dict get $band middle] : {}}] { dict set below $net {} }
+    foreach net [lookup $band middle] { dict set below $net {} }
     foreach a $rising {
         foreach b $falling {
             set na [lindex $a 0]
@@ -813,23 +768,17 @@ for {set index 0} {$index < [llength $rows]} {incr index 2} {
     set offset 0
     foreach name {lower middle upper} {
         set lines {}
-        set nets [expr {[dict exists $band $name] ? [dict get $band $name] : {}}]
-        set nets [lsort -command {apply {{a b} { upvar spans s; expr {[lindex [dict get $s $a] 0] - [lindex [dict get $s $b] 0]}}}} $nets]
+        set nets [lsort -command {apply {{a b} { upvar spans s; expr {[lindex [dict get $s $a] 0] - [lindex [dict get $s $b] 0]}}}} [lookup $band $name]]
         set placed {}
         while {[llength $nets]} {
             set ready [lmap net $nets {
-                set waiting 0
-                if {$name eq "middle"} {
-                    foreach other [dict get $below $net] { if {$other ni $placed} { set waiting 1 } }
-                }
-                expr {$waiting ? [continue] : $net}
+                set waiting [lmap other [lookup $below $net] { expr {$other in $placed ? [continue] : $other} }]
+                expr {[llength $waiting] ? [continue] : $net}
             }]
             if {![llength $ready]} { error "channel [expr {$index / 2}]: stubs of $nets cross in a cycle" }
             foreach net $ready {
                 set lowest 0
-                if {$name eq "middle"} {
-                    foreach other [dict get $below $net] { set lowest [expr {max($lowest, [dict get $slots $other] - $offset + 1)}] }
-                }
+                foreach other [lookup $below $net] { set lowest [expr {max($lowest, [dict get $slots $other] - $offset + 1)}] }
                 lassign [dict get $spans $net] lo hi
                 dict set slots $net [expr {$offset + [fit lines $lo $hi $lowest]}]
                 lappend placed $net
@@ -846,11 +795,7 @@ for {set index 0} {$index < [llength $rows]} {incr index 2} {
 # Heights
 # ================================================================
 # Rows back to back keep n-wells apart.
-proc has_pfet {row} {
-    foreach inst $row { if {[string match pfet:* [class_of $inst]]} { return 1 } }
-    return 0
-}
-
+set wells [lmap row $rows { expr {[lsearch -glob [lmap inst $row { class_of $inst }] pfet:*] >= 0} }]
 set y 0
 set bases {}
 set index 0
@@ -862,9 +807,8 @@ foreach channel $channels {
     if {2 * $index + 1 < [llength $rows]} {
         lappend bases $y
         set y [expr {$y + [lindex $row_heights [expr {2 * $index + 1}]]}]
-        set upper [lindex $rows [expr {2 * $index + 1}]]
-        set next [lindex $rows [expr {2 * $index + 2}]]
-        set y [expr {$y + ([has_pfet $upper] && [has_pfet $next] ? $gap_wells : [has_pfet $upper] || [has_pfet $next] ? $gap_nwell : $gap)}]
+        set pair [lrange $wells [expr {2 * $index + 1}] [expr {2 * $index + 2}]]
+        set y [expr {$y + [lindex [list $gap $gap_nwell $gap_wells] [tcl::mathop::+ {*}$pair]]}]
     }
     lset channels $index $channel
     incr index
@@ -918,8 +862,7 @@ set trunk_x {}
 foreach side {left right} {
     set columns {}
     set order [lmap net [dict keys $trunk_spans] { expr {[dict get $trunk_side $net] eq $side ? $net : [continue]} }]
-    set order [lsort -command {apply {{a b} { upvar trunk_spans s; expr {[tcl::mathfunc::min {*}[dict get $s $a]] - [tcl::mathfunc::min {*}[dict get $s $b]]}}}} $order]
-    foreach net $order {
+    foreach net [lsort -command {apply {{a b} { upvar trunk_spans s; expr {[tcl::mathfunc::min {*}[dict get $s $a]] - [tcl::mathfunc::min {*}[dict get $s $b]]}}}} $order] {
         set lo [expr {[tcl::mathfunc::min {*}[dict get $trunk_spans $net]] - 100}]
         set hi [expr {[tcl::mathfunc::max {*}[dict get $trunk_spans $net]] + 100}]
         set column 0
@@ -1021,8 +964,8 @@ foreach tab $tabs {
     set tx [dict get $trunk_x $net]
     set left [expr {[dict get $plates $name] eq "left"}]
     set r [read_cell [dict get $made $name cell]]
-    set edge [lindex [to_parent $name [tcl::mathfunc::min {*}[lmap v [layer $r metal3] { lindex $v 0 }]] 0] 0]
-    set inside [lindex [to_parent $name [expr {[tcl::mathfunc::min {*}[lmap v [layer $r mimcapcontact] { lindex $v 0 }]] + 100}] 0] 0]
+    set edge [lindex [to_parent $name [tcl::mathfunc::min {*}[lmap v [lookup $r metal3] { lindex $v 0 }]] 0] 0]
+    set inside [lindex [to_parent $name [expr {[tcl::mathfunc::min {*}[lmap v [lookup $r mimcapcontact] { lindex $v 0 }]] + 100}] 0] 0]
     set out [expr {$left ? -50 : 50}]
     set h [expr {$tab_w / 2}]
     if {$layer eq "m3"} {
