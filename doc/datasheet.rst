@@ -13,7 +13,7 @@ class-AB driver for the converter's 5 pF sampling network. Each 80 pF
 capacitor is a VCII capacitance multiplier around an 8 pF MIM, after the
 grounded parallel-type immittance simulator of "Realisation of simulated
 immittances using modern active building blocks" (section 4.3). Its
-admittance is sC1(1 + R3/R2), and R3 is trimmed by a four-bit code held
+admittance is sC1(1 + 2R3/R2), and R3 is trimmed by a four-bit code held
 in a register of the 1.8 V core domain.
 
 The channel runs from 3.0 to 3.6 V and from -40 to 85 C, over an input
@@ -32,11 +32,13 @@ The signal path is shown below.
     iref ── bias_tree ── every block
 
 Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the
-Y port of the input conveyor xin (a VCII+). Its X port drives node N,
-which holds R3 and CN to vcm. The Z buffer of xin copies N onto R2
-(50 kOhm), which feeds the Y port of the output conveyor xout (a VCII-),
-whose X port is n. R3 is 18 + 2 x code units of R2 / 4, so R3/R2 runs
-from 4.5 to 12.0 in steps of 0.5.
+Y port of the input conveyor xin (a VCII+ with a current gain of two).
+Its X port drives node N, which holds R3 and CN to vcm. The Z buffer of
+xin copies N onto R2 (100 kOhm), which feeds the Y port of the output
+conveyor xout (a VCII-), whose X port is n. R3 is 18 + 2 x code units
+of 12.5 kOhm, so k = 2R3/R2 runs from 4.5 to 12.0 in steps of 0.5. The
+current gain of two halves the power of the noise that xin's X side and
+R3 put at N, which reaches n multiplied by k.
 
 Above about 1 MHz the multiplier is no longer a capacitor, and its
 admittance falls to a few percent of that of 80 pF. A 96 kOhm and 6 pF

@@ -37,3 +37,7 @@ The wiring is straight: metal2 stubs into metal1 tracks of a channel, and metal2
 ## 3. Fix
 
 None within the drawing. The budget can be met only with less resistor poly in the netlist (the degeneration of xin above all) or with wiring drawn over the devices. The area row stays failed until one of these is decided.
+
+## 4. The drawing script
+
+layout/cmult.tcl reads the schematic and draws from placement tables (rows, MIM columns, resistor banks) with loops over them. It is 1,011 lines against 1,017 before attempt 5: the interleaved banks of xin and the gate capacitors drawn finger by finger added about 50 lines, and a clean-up of repeated lookups, generator calls and track fitting removed about 57, with every DRC and LVS check kept (the clean-up commit c8fd0a5 draws the same cell as d829fa9, compared .mag by .mag). Most of the script is its own row placer and track fitter, which a shorter script would give up only together with the straight wiring described in section 2.
