@@ -27,8 +27,10 @@ xout yout ys_out nx zo zs_out vcm ib_out vdda vssa vcii_m_core
 
 * ---- R2, eight 12.5 kOhm units (100 kOhm) ------------------------
 * xin's X carries twice its Y current (cells/vcii_p.sp), and R2 at
-* 100 kOhm keeps k = 2 R3/R2 over the range of the trim code. R2's own
-* noise current and the Z buffer's peaks are half as large.
+* 100 kOhm keeps k = 2 R3/R2 over the range of the trim code. R2 at
+* 100 kOhm quarters the noise power that the Z buffer and xout's Y
+* amplifier put at n through it; the current into R2 is k times C1's,
+* as before, so N and Z swing twice as far as with 50 kOhm.
 xr2_1 z r2_1 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr2_2 r2_1 r2_2 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr2_3 r2_2 r2_3 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
@@ -108,15 +110,18 @@ xsw0 s0 trim0 vcm vcm sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 * The unity-gain buffer after n has a large input pair, whose input
 * conductance turns negative above its own bandwidth and lifts the loop
 * gain near 8 MHz. This series R-C loads n there, and in band adds only
-* its capacitance to Ceq.
+* its capacitance to Ceq. 1.9 pF, so that the cell's MIM stays within
+* the 12 pF of the architecture's budget with CN below.
 xrd1 n  rd1 vssa sky130_fd_pr__res_high_po_0p35 l=9.09
-xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcd1 rd1 vcm sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * ---- CN: dominant pole at N --------------------------------------
-* 0.54 pF, so fN stays above 0.45 MHz at the top code, with room for
-* ss at 3.0 V and 85 C. The 70 kOhm in series sets a lead zero in
-* place of a capacitor across R2.
-xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+* 0.61 pF: the multiplier loop keeps 49.7 degrees at code 15 with ss
+* devices, low passives, 3.0 V and 85 C (43.9 with 0.54 pF), while fN
+* stays near 0.4 MHz at the top code and the 500 kHz attenuation at
+* ff_hot loses 0.8 dB. The 70 kOhm in series sets a lead zero in place
+* of a capacitor across R2.
+xcn nn cnz sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xrcn cnz vcm vssa sky130_fd_pr__res_high_po w=0.35 l=70
 
 .ends cmult

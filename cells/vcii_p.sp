@@ -36,22 +36,27 @@ xcg    vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=3 as=3 pd=1
 * ================================================================
 * The push-pull pairs share one gate line, and no bias sets their rest
 * current. It settles where the degenerated PMOS and NMOS currents are
-* equal (0.43 to 1.06 uA over the corners), so the
-* path is class AB. W/L of 10 keeps them near weak inversion for gm.
-* The X pair is twice the Y pair (W and current), so X carries twice the
-* Y current: xin's X noise reaches n multiplied by k, and at a gain of
-* two the X side's resistor noise is halved in power and R3 is halved,
-* with no more resistor poly than a unity mirror.
+* equal, near 1 uA on the Y side, so the path is class AB. W/L of 10
+* keeps them near weak inversion for gm.
+* The X pair is twice the Y pair (W, current, half the resistance), so X
+* carries twice the Y current. xin's X noise reaches n multiplied by k:
+* with the same Y-side resistors, the X side's resistor noise referred
+* to the Y current is half that of a unity mirror, so the mirror's noise
+* falls from 2 to 1.5 units of 4kT/R, on less resistor poly.
 xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmpx   x    g    spx  vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 xmnx   x    g    snx  vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 
-* about 0.7 MOhm on the Y side, 0.4 to 0.8 V at rest, and half that on
-* the X side: the current gain of two is set by these resistors in band
-xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=800
+* NMOS side about 0.7 MOhm (Y) and half that (X); the current gain of
+* two is set by these ratios in band. The PMOS side is three quarters of
+* that: with R2 at 100 kOhm, N swings twice as far as with 50 kOhm, and
+* at 3.0 V and 85 C the X PMOS ran out of headroom at the top of the
+* swing of 0.5 V tones (-5 to -8 mV of DC at out at 100 to 500 kHz with
+* ff devices).
+xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=600
 xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=800
-xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=400
+xrpx   vdda spx  vssa sky130_fd_pr__res_high_po w=0.35 l=300
 xrnx   snx  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=400
 
 * 0.5 pF gate-capacitor bypass, so each device keeps its own gm at MHz

@@ -189,10 +189,10 @@ bank array $unit_l [concat {{vssa vssa}} $left $right {{vssa vssa}}] [concat {*}
 # xin's degeneration resistors set its current gain by their ratio, so
 # each polarity's Y and X resistors share one bank of equal fingers,
 # each split into parts of an even finger count in the order listed
-# (Y X Y Y X Y: both centroids at the bank's middle), with a dummy at
-# each end.
+# (Y X Y Y X Y, or Y X Y for the PMOS side's 36 and 18 fingers: both
+# centroids at the bank's middle), with a dummy at each end.
 set matched {
-    xin_xrp {xin_xrpy xin_xrpx xin_xrpy xin_xrpy xin_xrpx xin_xrpy}
+    xin_xrp {xin_xrpy xin_xrpx xin_xrpy}
     xin_xrn {xin_xrny xin_xrnx xin_xrny xin_xrny xin_xrnx xin_xrny}
 }
 
@@ -243,7 +243,7 @@ dict for {name device} $devices {
 set rows {
     {xin_xrp xout_xrpy xout_xrpi xout_xrpd xout_xrpo xin_xrz xrs xrd1}
     {xin_xcpy xin_xmpy xin_xmpx xin_xcpx_1 xin_xcpx_2 xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
-    {xin_xrn xout_xrny xout_xrni xout_xrnd xout_xrno xout_xrz xrcn}
+    {xin_xrn xout_xrny xout_xrni xout_xrnd xout_xrno xout_xrz xrcn xout_xrcg}
     {xin_xm1 xin_xm2 xin_xmny xin_xmnx xin_xcny xin_xcnx_1 xin_xcnx_2}
     {xsw3 xsw2 xsw1 xsw0 array xout_xmb xout_xmt1 xout_xm3 xout_xm4}
     {xout_xmt4 xout_xcpy xout_xmpy xout_xmpi xout_xcpi xout_xcny xout_xcni}
