@@ -29,15 +29,14 @@ xm3    dy   dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=
 xm4    g    dy   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4  l=8 ad=2  as=2  pd=9  ps=9
 
 * dominant pole on the gate line, NMOS and PMOS gate capacitors in
-* parallel so that one of them stays inverted over the whole swing of g,
-* behind a 12 kOhm lead resistor. With R2 at 100 kOhm the Y node's pole
-* is lower, and 140 um2 each with the lead holds the Y loop at 59 degrees
-* at ss_cold. Without the lead the loop needed 200 um2 each, and a 0.5 V
-* tone at 2.01 MHz then left -55 mV of DC at out with ss devices, low
-* passives, 3.0 V and 85 C (notes/vcii-xout-gate-line-lead.md).
-xrcg   g    gc   vssa sky130_fd_pr__res_high_po w=0.35 l=12
-xcgn   vssa gc   vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=14 l=10 ad=3 as=3 pd=11 ps=11
-xcgp   vdda gc   vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=14 l=10 ad=3 as=3 pd=11 ps=11
+* parallel so that one of them stays inverted over the whole swing of g;
+* 200 um2 each holds the Y loop at 54 degrees or more at ss_cold with
+* R2 at 100 kOhm, whose pole with the Y node's capacitance is lower
+* (notes/vcii-xout-y-loop-r2.md). With these, a 0.5 V tone at 2.01 MHz
+* leaves -55 mV of DC at out with ss devices, low passives, 3.0 V and
+* 85 C, a crossing outside the five corners (notes/vcii-xout-gate-line-lead.md).
+xcgn   vssa g    vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=3 as=3 pd=11 ps=11
+xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=3 as=3 pd=11 ps=11
 
 * ================================================================
 * Y port pair

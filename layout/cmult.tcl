@@ -17,7 +17,7 @@ snap internal
 # Rules, in internal units
 # ================================================================
 set finger_max  10.0    ;# um of MOS width per finger
-set res_finger  [expr {50.0 / 3}] ;# most um of poly per resistor finger
+set res_finger  25.0 ;# most um of poly per resistor finger
 set gap         100     ;# device to device
 set gap_nwell   300     ;# n-well to another device
 set gap_wells   480     ;# n-wells on different nets
@@ -243,7 +243,7 @@ dict for {name device} $devices {
 set rows {
     {xin_xrp xout_xrpy xout_xrpi xout_xrpd xout_xrpo xin_xrz xrs xrd1}
     {xin_xcpy xin_xmpy xin_xmpx xin_xcpx_1 xin_xcpx_2 xin_xm3 xin_xm4 xin_xm8 xin_xm9 xin_xm10}
-    {xin_xrn xout_xrny xout_xrni xout_xrnd xout_xrno xout_xrz xrcn xout_xrcg}
+    {xin_xrn xout_xrny xout_xrni xout_xrnd xout_xrno xout_xrz xrcn}
     {xin_xm1 xin_xm2 xin_xmny xin_xmnx xin_xcny xin_xcnx_1 xin_xcnx_2}
     {xsw3 xsw2 xsw1 xsw0 array xout_xmb xout_xmt1 xout_xm3 xout_xm4}
     {xout_xmt4 xout_xcpy xout_xmpy xout_xmpi xout_xcpi xout_xcny xout_xcni}

@@ -15,7 +15,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 # ---- folding, as layout/cmult.tcl draws ---------------------------
 FINGER_MAX = 10.0      # um of MOS width in one finger
-RES_FINGER_MAX = 50.0 / 3  # most um of poly in one resistor finger
+RES_FINGER_MAX = 25.0  # most um of poly in one resistor finger, as layout/cmult.tcl
 MIM_SIDE_MAX = 31.5    # largest plate side drawn
 ARRAY_DUMMIES = 2      # one at each end of the R2/R3 array
 
