@@ -92,3 +92,24 @@ Run X4 is `make crossings` on commit 7c80ffb, with the 96 kOhm and 6 pF pole bef
 | ss_3v6_m40 | 1 | 20.61 | 50.026 | 49.408 | 58.454 | 51.328 | 73.95 | 49.19 | 110.4 | 63.73 | 59.06 |
 | sf | 5 | 19.543 | 48.476 | 47.962 | 54.413 | 61.134 | 63.21 | 60.55 | 95.34 | 64.87 | 62.69 |
 | fs | 5 | 19.555 | 48.423 | 47.909 | 54.359 | 61.343 | 63.38 | 61.28 | 96.27 | 64.15 | 62.46 |
+
+## 5. Run X5, with the multiplier redesigned for noise
+
+Run X5 is `make crossings` on commit beb2ae3, with xin's X at twice its Y current, R2 at 100 kOhm, xout's pairs and mirrors at L = 2 um, CN at 0.61 pF and resistor fingers of 25 um in the drawing (notes/cmult-noise-budget.md, notes/vcii-xout-gate-line-lead.md). Its results are listed in the following table. Every row of the specification held at every crossing, and no run failed. The stopband held at least 43.95 dB (ss_low_3v6_m40) and the image bands at least 46.18 dB (ss_low_3v0_85). The least loop margin was 47.9 degrees (multiplier, ss_low_3v0_85), the corner after trim lay between 19.11 and 21.27 kHz, and the noise at out was at most 55.98 uV, so the 60 uV stretch row also held at every crossing.
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | Stopband (dB) | Image bands (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.571 | 44.857 | 44.38 | 50.093 | 44.712 | 59.23 | 51.59 | 90.83 | 61.88 | 40.56 |
+| ss_low_3v0_85 | 11 | 19.302 | 45.52 | 45.109 | 46.181 | 55.921 | 47.87 | 48.96 | 83.34 | 64.37 | 60.96 |
+| ss_low_3v6_m40 | 11 | 21.27 | 44.431 | 43.949 | 49.877 | 44.95 | 65.32 | 52.09 | 91.47 | 61.74 | 75.48 |
+| ss_low_3v6_85 | 11 | 19.943 | 45.166 | 44.746 | 48.07 | 55.977 | 53.84 | 49.76 | 83.85 | 64.37 | 61.67 |
+| ff_high_3v0_m40 | 0 | 21.189 | 48.53 | 47.974 | 56.243 | 36.099 | 76.28 | 54.16 | 111.37 | 64.79 | 64.86 |
+| ff_high_3v0_85 | 0 | 19.896 | 48.82 | 48.35 | 55.071 | 45.191 | 68.6 | 61.36 | 100.3 | 66.89 | 82.11 |
+| ff_high_3v6_m40 | 0 | 21.21 | 48.559 | 47.997 | 56.477 | 36.894 | 78.79 | 56.22 | 111.98 | 64.35 | 86.32 |
+| ff_high_3v6_85 | 0 | 19.921 | 48.922 | 48.444 | 55.466 | 45.984 | 71.15 | 62.43 | 100.78 | 66.98 | 79.33 |
+| ff_3v0_85 | 10 | 19.105 | 45.386 | 44.999 | 47.439 | 55.048 | 52.08 | 51.24 | 84.71 | 65.11 | 62.97 |
+| ss_3v6_m40 | 1 | 21.195 | 48.492 | 47.928 | 56.206 | 36.834 | 78.19 | 57.7 | 110.41 | 63.67 | 85.9 |
+| sf | 4 | 20.47 | 47.031 | 46.554 | 52.308 | 45.212 | 65.04 | 58.87 | 95.34 | 65.02 | 64.39 |
+| fs | 4 | 20.494 | 46.961 | 46.483 | 52.273 | 45.341 | 65.34 | 59.65 | 96.26 | 64.37 | 63.94 |
+
+`make crossings` runs neither cmult_ratio nor ch_oob. ch_oob was run on its own at three crossings on the schematic of the cell's netlist (`signoff sim --schematic benches/crossings.toml ch_oob`): the DC shift at out was at most 2.6 mV at ss_low_3v6_85 and at ff_3v0_85 at every tone, but -55.8 mV at 2.01 MHz at ss_low_3v0_85, a miss kept in signoff/pending (oob_crossing_2m01) with its attempts in notes/vcii-xout-gate-line-lead.md. Run X5 on an earlier drawing, with resistor fingers of 16.67 um, had vcii_loop refuse a Z loop at seven crossings (notes/vcii-z-loop-return-ratio.md).

@@ -24,4 +24,4 @@ Doubling the follower current moved the margin by only 4 degrees, so the gate li
 
 The Y amplifier's dominant capacitor was raised later to hold the loop margins at ff_cold (notes/vcii-z-buffer-flicker.md). With it, vcii_loop gives 8.7 kOhm at tt and 4.4 to 16.4 kOhm over the five corners at 5 MHz (README, run D1). The item stays in signoff/pending.
 
-With xin's X side at twice its Y current (commit 63e3aeb) the Y pair's share of the gate line's load grew, and vcii_ports gives 15.2 kOhm at tt and 9.5 to 23.9 kOhm over the five corners at 5 MHz in run N2 (notes/cmult-noise-budget.md). The loop rows still hold, and the item stays in signoff/pending.
+With xin's X side at twice its Y current (commit 63e3aeb) the Y pair's share of the gate line's load grew, and vcii_ports gives 15.2 kOhm at tt and 9.5 to 23.9 kOhm over the five corners at 5 MHz in run N2 (notes/cmult-noise-budget.md). The loop rows still hold, and the item stays in signoff/pending. With xin's PMOS degeneration at three quarters (commit 2e43e1a, whose xin the cell keeps) it gives 14.3 kOhm at tt and 9.2 to 22.0 kOhm over the corners in run N3 (notes/vcii-xout-gate-line-lead.md).
