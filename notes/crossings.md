@@ -112,4 +112,4 @@ Run X5 is `make crossings` on commit beb2ae3, with xin's X at twice its Y curren
 | sf | 4 | 20.47 | 47.031 | 46.554 | 52.308 | 45.212 | 65.04 | 58.87 | 95.34 | 65.02 | 64.39 |
 | fs | 4 | 20.494 | 46.961 | 46.483 | 52.273 | 45.341 | 65.34 | 59.65 | 96.26 | 64.37 | 63.94 |
 
-`make crossings` runs neither cmult_ratio nor ch_oob. ch_oob was run on its own at three crossings on the schematic of the cell's netlist (`signoff sim --schematic benches/crossings.toml ch_oob`): the DC shift at out was at most 2.6 mV at ss_low_3v6_85 and at ff_3v0_85 at every tone, but -55.8 mV at 2.01 MHz at ss_low_3v0_85, a miss kept in signoff/pending (oob_crossing_2m01) with its attempts in notes/vcii-xout-gate-line-lead.md. Run X5 on an earlier drawing, with resistor fingers of 16.67 um, had vcii_loop refuse a Z loop at seven crossings (notes/vcii-z-loop-return-ratio.md).
+`make crossings` runs neither cmult_ratio nor ch_oob. Run X6 is `signoff sim benches/crossings.toml ch_oob` on the drawn cell of commit 9e7935f at three crossings. With ss devices, low passives, 3.6 V and 85 C every shift was at most 3.86 mV in magnitude (-3.86 mV at 2.01 MHz). At 3.0 V and 85 C the tone at 2.01 MHz left -36.2 mV with ss devices and low passives and -30.5 mV with ff devices and nominal passives, against 5 mV, while the other tones stayed within 2.5 mV. On the schematic the same crossings gave -55.8 and -2.4 mV at 2.01 MHz. The miss is kept in signoff/pending (oob_crossing_2m01) with its attempts in notes/vcii-xout-gate-line-lead.md. At the five corners the drawn cell gives at most 2.55 mV (ch_oob, `signoff sim` at commit 9e7935f). An earlier drawing, with resistor fingers of 16.67 um, had vcii_loop refuse a Z loop at seven crossings (notes/vcii-z-loop-return-ratio.md).
