@@ -45,11 +45,12 @@ xcgp   vdda g    vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=3 as=3 pd=1
 * gate capacitor. 100 kOhm holds the rest
 * current near 5 uA at tt and 3 uA at ss_cold, and the gate line moves
 * by only half a volt for the 7 uA peaks of a 0.5 V tone at 250 kHz.
-* L = 2 um on this pair, the replica and the mirrors: their flicker is
-* part of the noise at out, and longer devices (3 um) cost the
-* multiplier loop 4 more degrees at ff_hot through the mirrors' poles.
-xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+* L = 1.5 um on this pair, the replica and the mirrors: their flicker is
+* part of the noise at out. At 2 um the mirrors cost the sampled tone's
+* THD 17 dB at ss_cold (-55 dBc) and the multiplier loop 4 degrees at
+* ff_hot; at 1 um the noise at out rose by 2 to 4 uV at ff_hot.
+xmpy   y    g    spy  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
+xmny   y    g    sny  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
 xrpy   vdda spy  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrny   sny  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xcpy   vssa spy  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
@@ -59,8 +60,8 @@ xcny   vdda sny  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=1
 * Replica pair and turning mirrors onto X
 * ================================================================
 * replica of the Y pair on the same gate line
-xmpi   ni   g    spi  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmni   pi   g    sni  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmpi   ni   g    spi  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
+xmni   pi   g    sni  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
 xrpi   vdda spi  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrni   sni  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xcpi   vssa spi  vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=11 ps=11
@@ -68,10 +69,10 @@ xcni   vdda sni  vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=17 ad=3 as=3 pd=1
 
 * The PMOS mirror carries the NMOS replica current onto X and the NMOS
 * mirror the PMOS replica current, so X sources what enters Y.
-xmpd   pi   pi   spd  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmpo   x    pi   spo  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmnd   ni   ni   snd  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-xmno   x    ni   sno  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmpd   pi   pi   spd  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
+xmpo   x    pi   spo  vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
+xmnd   ni   ni   snd  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
+xmno   x    ni   sno  vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1.5 ad=10 as=10 pd=41 ps=41
 xrpd   vdda spd  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrpo   vdda spo  vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xrnd   snd  vssa vssa sky130_fd_pr__res_high_po w=0.35 l=100

@@ -162,7 +162,7 @@ proc finger_count {length} {
 set groups {t0 xt0_ t1 xt1_ t2 xt2_ t3 xt3_ r3 xr3_ r2 xr2_}
 set units {}
 foreach {group prefix} $groups {
-    set members [lsort [lmap name [dict keys $devices] { expr {[string match $prefix* $name] ? $name : [continue]} }]]
+    set members [lsort -dictionary [lmap name [dict keys $devices] { expr {[string match $prefix* $name] ? $name : [continue]} }]]
     dict set units $group $members
 }
 set unit_l [dict get $devices xr2_1 l]
