@@ -71,11 +71,12 @@ def stopband(work, head, netlist, code, vccd, reference_db):
 # ---- noise shares at out -------------------------------------------
 # Each device's total is "onoise.PATH" (MOS) or "onoise_PATH" (resistors),
 # each of its generators the same with a suffix. The first pattern that
-# matches names the part; both multipliers count together.
+# matches names the part; both multipliers count together. The drawn
+# multiplier's devices carry the extractor's flat names, so the
+# multipliers are one part here; the split inside them is in
+# notes/cmult-noise-budget.md, from the schematic.
 PARTS = {
-    "xin":       r"xcore\.xcm[12]\.xin\.",
-    "xout":      r"xcore\.xcm[12]\.xout\.",
-    "cmult_r":   r"xcore\.xcm[12]\.",
+    "cmult":     r"xcore\.xcm[12]\.",
     "rf":        r"xcore\.xrf[12]_\d",
     "pole":      r"xcore\.xrp1_\d",
     "ota_buf":   r"xcore\.xbuf\.",

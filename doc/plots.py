@@ -106,8 +106,8 @@ def stopband(run, title):
 # ---- output noise density -----------------------------------------
 # Left: the total at every corner. Right: each part's density at the
 # corner of the most noise in band, as ch groups them.
-PART_LABELS = {"xin": "xin (both multipliers)", "xout": "xout (both)", "cmult_r": "R2, R3, Rs, damping",
-               "rf": "RF sections", "pole": "pole before ota_buf", "ota_buf": "ota_buf", "adc_drv": "adc_drv"}
+PART_LABELS = {"cmult": "both multipliers", "rf": "RF sections", "pole": "pole before ota_buf",
+               "ota_buf": "ota_buf", "adc_drv": "adc_drv", "bias_tree": "bias_tree"}
 
 
 def noise(run, title):

@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 11.96 pF in 7,044 um2 of plates, all stacked over the device rows, so it adds no area. The drawn cell is 117.58 x 172.96 um, 20,337 um2, and the area row of signoff/cmult.toml fails. The arrangements drawn are listed in the following table. Attempts 5 to 8 draw the netlist in which xin's X side carries twice its Y current, R2 has eight units and xout's pairs and mirrors have L = 2 um.
+The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 11.96 pF in 7,044 um2 of plates, all stacked over the device rows, so it adds no area. The drawn cell is 115.54 x 172.96 um, 19,984 um2, and the area row of signoff/cmult.toml fails. The arrangements drawn are listed in the following table. Attempts 5 to 8 draw the netlist in which xin's X side carries twice its Y current, R2 has eight units and xout's pairs and mirrors have L = 2 um.
 
 | Attempt | Commit | Arrangement | Size (um) | Area (um2) |
 |---|---|---|---|---|
@@ -15,12 +15,12 @@ The multiplier is budgeted at 12,000 um2 drawn and 12 pF of MIM. The MIM holds 1
 | 7 | not kept | as attempt 6, with xout's resistors beside xin's banks in two rows and the array in a row of 17.42 um; Magic reported one LU.3 error in xin_xcnx | 117.13 x 158.55 | 18,571 |
 | 8 | d829fa9 | as attempt 7, with xin_xcpx and xin_xcnx drawn as two devices each with a tap between | 117.58 x 156.75 | 18,431 |
 | 9 | not kept | as attempt 8 on the final netlist (xin's PMOS resistors at 600 and 300 um, in one bank Y X Y; CN 0.61 pF); vcii_loop refused a Z loop of the drawn cell at ff_cold (notes/vcii-z-loop-return-ratio.md) | 117.58 x 156.30 | 18,377 |
-| 10 | beb2ae3 | as attempt 9 with resistor fingers of 25 um again; the current cell | 117.58 x 172.96 | 20,337 |
+| 10 | beb2ae3 | as attempt 9 with resistor fingers of 25 um again | 117.58 x 172.96 | 20,337 |
+| 11 | a5cae13 | as attempt 10, with xout's pairs and mirrors at L = 1.5 um; the current cell | 115.54 x 172.96 | 19,984 |
 
 ## 2. Cause
 
-Section 2 describes the plan of attempt 8, which the current cell keeps; only its resistor fingers are 25 um again (attempt 10), so its three resistor rows are 30.82 um high and the cell is 16.21 um taller.
-
+The rest of this section describes attempt 8, whose plan the current cell keeps. The current cell's resistor fingers are 25 um again (attempts 10 and 11), so its three resistor rows are 30.82 um high and the cell is 16.21 um taller; xin's PMOS bank holds 24 and 12 fingers in the order Y X Y, its NMOS bank 32 and 16 in the order Y X Y Y X Y, and layout/estimate.py gives 10,645 um2 for its devices.
 
 The devices alone nearly fill the budget. layout/estimate.py gives 11,209 um2 for the devices of the current schematic as the current cell folds them, with 0.5 um spacing and their taps but no wiring (10,295 um2 for the schematic of attempt 3 with 25 um resistor fingers, and 11,457 um2 with the generators' rings of attempts 1 and 2). Poly resistors take more than half of it, because res_high_po of 0.35 um width is drawn at a 0.83 um pitch. As drawn, with 0.5 um spacing, xin's two banks of degeneration resistors (800 um and 400 um on each side) take 2,900 um2, the eight 100 um resistors of xout 1,230 um2, and the R2 and R3 array 890 um2.
 

@@ -10,4 +10,4 @@ The turning mirrors' diode nodes in xout carry their gate capacitance, which gro
 
 ## 3. Fix
 
-L = 2 um: 56.7 uV at out and 52.8 degrees at ff_hot, code 15, in run N2. The drawn cell's extracted margin is given in the README.
+L = 2 um was kept first: 56.7 uV at out and 52.8 degrees at ff_hot, code 15, in run N2. It then cost the sampled tone's THD at 3.0 V (notes/vcii-xout-thd-length.md), and the cell has L = 1.5 um: 59.9 uV on the schematic and 57.2 uV on the drawn cell at ff_hot, with the multiplier loop at 60.2 and 58.3 degrees there. The sign-off run's figures are in the README.

@@ -113,3 +113,23 @@ Run X5 is `make crossings` on commit beb2ae3, with xin's X at twice its Y curren
 | fs | 4 | 20.494 | 46.961 | 46.483 | 52.273 | 45.341 | 65.34 | 59.65 | 96.26 | 64.37 | 63.94 |
 
 `make crossings` runs neither cmult_ratio nor ch_oob. Run X6 is `signoff sim benches/crossings.toml ch_oob` on the drawn cell of commit 9e7935f at three crossings. With ss devices, low passives, 3.6 V and 85 C every shift was at most 3.86 mV in magnitude (-3.86 mV at 2.01 MHz). At 3.0 V and 85 C the tone at 2.01 MHz left -36.2 mV with ss devices and low passives and -30.5 mV with ff devices and nominal passives, against 5 mV, while the other tones stayed within 2.5 mV. On the schematic the same crossings gave -55.8 and -2.4 mV at 2.01 MHz. The miss is kept in signoff/pending (oob_crossing_2m01) with its attempts in notes/vcii-xout-gate-line-lead.md. At the five corners the drawn cell gives at most 2.55 mV (ch_oob, `signoff sim` at commit 9e7935f). An earlier drawing, with resistor fingers of 16.67 um, had vcii_loop refuse a Z loop at seven crossings (notes/vcii-z-loop-return-ratio.md).
+
+## 6. Run X7, with xout at L = 1.5 um
+
+Run X7 is `make crossings` on commit a5cae13, the cell of run X5 with xout's pairs, replica and mirrors at L = 1.5 um (notes/vcii-xout-thd-length.md). Its results are listed in the following table. Every row of the specification held at every crossing, and no run failed. The stopband held at least 44.47 dB (ss_low_3v6_m40) and the image bands at least 47.42 dB (ss_low_3v0_85). The least loop margin was 49.1 degrees (conveyors, ss_low_3v0_85), the corner after trim lay between 19.10 and 21.23 kHz, and the noise at out was at most 58.39 uV, so the 60 uV stretch row held at every crossing.
+
+| Crossing | Code | Corner (kHz) | att500k (dB) | Stopband (dB) | Image bands (dB) | Noise (uV) | cmult_pm | vcii_pm | ota_pm | drv_pm | Settle (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_3v0_m40 | 11 | 20.317 | 45.126 | 44.645 | 50.487 | 46.18 | 60.72 | 51.62 | 90.8 | 61.86 | 40.29 |
+| ss_low_3v0_85 | 11 | 19.1 | 45.779 | 45.362 | 47.415 | 57.535 | 49.59 | 49.08 | 83.33 | 64.35 | 60.32 |
+| ss_low_3v6_m40 | 11 | 20.683 | 44.957 | 44.471 | 50.503 | 47.167 | 65.81 | 52.17 | 91.47 | 61.73 | 74.89 |
+| ss_low_3v6_85 | 11 | 19.459 | 45.657 | 45.232 | 49.221 | 58.391 | 54.66 | 49.89 | 83.84 | 64.36 | 61 |
+| ff_high_3v0_m40 | 0 | 21.208 | 48.592 | 48.03 | 56.474 | 37.303 | 78.02 | 55.38 | 111.37 | 64.81 | 63.77 |
+| ff_high_3v0_85 | 0 | 19.926 | 48.895 | 48.417 | 55.377 | 46.535 | 70.5 | 62.21 | 100.31 | 66.95 | 81.05 |
+| ff_high_3v6_m40 | 0 | 21.226 | 48.612 | 48.046 | 56.673 | 38.144 | 80.31 | 56.26 | 111.98 | 64.46 | 81.38 |
+| ff_high_3v6_85 | 0 | 19.946 | 48.989 | 48.504 | 55.731 | 47.372 | 72.85 | 63.4 | 100.78 | 67.08 | 78.58 |
+| ff_3v0_85 | 10 | 19.137 | 45.438 | 45.044 | 48.524 | 56.101 | 54.62 | 51.34 | 84.72 | 65.1 | 62.16 |
+| ss_3v6_m40 | 1 | 20.656 | 48.984 | 48.418 | 56.77 | 39.034 | 78.47 | 58.32 | 110.4 | 63.74 | 83.4 |
+| sf | 4 | 20.494 | 47.084 | 46.602 | 52.548 | 46.424 | 67.11 | 58.95 | 95.34 | 65.04 | 63.45 |
+| fs | 4 | 20.517 | 47.014 | 46.531 | 52.509 | 46.549 | 67.34 | 59.73 | 96.26 | 64.39 | 63.09 |
+
