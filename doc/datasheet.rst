@@ -155,8 +155,8 @@ capacitor values, fast pairs ff with low values.
 
 Each figure in the following table is the least, the typical (tt) and
 the greatest value over the five corners. Every figure comes from run
-S6, the sign-off run of ``.ci/run`` on a clean clone of commit
-84e0a4d, in the whole channel with the drawn and extracted
+S9, the sign-off run of ``.ci/run`` on a clean clone of commit
+a5cae13, in the whole channel with the drawn and extracted
 multiplier (capacitance only) and the other blocks as schematics with
 estimated wire loads, at the trim code that the search finds for the
 process.
@@ -174,93 +174,93 @@ process.
      - Source
    * - -3 dB corner after trim
      - 18 to 22
-     - 19.29
-     - 19.55
-     - 20.53
+     - 19.15
+     - 20.51
+     - 20.51
      - kHz
      - extracted
    * - DC gain, input to out
      - -0.3 to 0.3
-     - -0.085
-     - -0.071
      - -0.058
+     - -0.050
+     - -0.045
      - dB
      - extracted
    * - Gain of a 1 kHz tone, sampled at 1 MS/s
      - -0.3 to 0.3
-     - -0.083
      - -0.054
-     - -0.024
+     - -0.032
+     - -0.010
      - dB
      - extracted
    * - Attenuation at 500 kHz
      - at least 40
-     - 46.1
-     - 48.5
-     - 50.4
+     - 44.9
+     - 47.1
+     - 49.4
      - dB
      - extracted
    * - Attenuation at 1 MHz
      - at least 40
-     - 50.9
-     - 54.5
-     - 58.5
+     - 48.8
+     - 52.7
+     - 56.8
      - dB
      - extracted
    * - Attenuation at 5 MHz
      - at least 40
-     - 75.3
-     - 85.4
-     - 93.7
+     - 73.8
+     - 84.2
+     - 92.5
      - dB
      - extracted
    * - Least attenuation, 480 kHz to 10.02 MHz
      - at least 40
-     - 45.6
-     - 47.9
-     - 49.9
+     - 44.4
+     - 46.6
+     - 48.9
      - dB
      - extracted
    * - Least attenuation over the image bands of 1 MS/s
      - at least 40
-     - 50.9
-     - 54.4
-     - 58.2
+     - 48.8
+     - 52.5
+     - 56.6
      - dB
      - extracted
    * - Output noise, 10 Hz to 100 kHz
      - at most 100
-     - 50.4
-     - 61.2
-     - 72.7
+     - 38.1
+     - 46.5
+     - 57.2
      - uV
      - extracted
    * - Noise on the sampling capacitor, estimate
      -
-     - 114.5
-     - 133.1
-     - 154.4
+     - 105.2
+     - 121.8
+     - 141.7
      - uV
      - extracted
    * - SNR of a 0.5 V sine on the sampling capacitor with 12-bit quantisation, estimate
      - at least 70 (stretch)
-     - 66.4
-     - 67.4
-     - 68.4
+     - 67.0
+     - 68.0
+     - 68.9
      - dB
      - extracted
    * - THD, 1 kHz, 800 mVpp, sampled at 1 MS/s
      - at most -55
-     - -73.3
-     - -72.7
-     - -65.4
+     - -76.0
+     - -75.8
+     - -63.8
      - dBc
      - extracted
    * - Settling of a 1 V step on 5 pF to 200 uV
      - at most 250
-     - 60.8
-     - 62.7
-     - 78.6
+     - 61.7
+     - 63.4
+     - 79.4
      - ns
      - extracted
    * - Drift of a held sample, driver 1 V away, 300 ns
@@ -272,23 +272,23 @@ process.
      - extracted
    * - DC shift at out, 0.5 V tones (section 6)
      - at most 5
-     - 1.44
-     - 1.69
-     - 1.99
+     - 1.25
+     - 1.25
+     - 2.54
      - mV
      - extracted
    * - Tone left at out, 0.5 V tones from 480 kHz up (section 6)
      - at most 5
-     - 1.59
-     - 1.98
-     - 2.59
+     - 1.76
+     - 2.33
+     - 3.00
      - mV
      - extracted
    * - Start-up after a 10 us supply ramp, to 1 mV
      - at most 100
-     - 38.0
-     - 40.8
-     - 41.8
+     - 38.4
+     - 39.5
+     - 42.4
      - us
      - extracted
    * - Power, 3.3 V, sampling at 1 MS/s
@@ -300,21 +300,21 @@ process.
      - extracted
    * - Ceq / 8 pF of one multiplier at code 5
      - 7.5 to 12.5
-     - 7.66
-     - 8.61
-     - 9.60
+     - 7.64
+     - 8.59
+     - 9.54
      -
      - extracted
    * - Spread of Ceq / C1, 20 mismatch samples at tt
      - at most 1
      -
-     - 0.59
+     - 0.58
      -
      - % (sigma/mean)
      - extracted
 
 The stability of every feedback loop is given in the following table,
-as the least phase margin over the five corners in run S6. Each loop is
+as the least phase margin over the five corners in run S9. Each loop is
 broken inside the whole channel with its real loads, the multiplier
 loops at the process's code and at codes 0 and 15.
 
@@ -332,19 +332,19 @@ loops at the process's code and at codes 0 and 15.
      - ff_hot
    * - adc_drv, sampling gate open and closed
      - 45 deg
-     - 62.1 deg
+     - 62.6 deg
      - ff_cold
    * - Y and Z loops of both conveyors in both multipliers
      - 45 deg
-     - 54.4 deg
+     - 51.7 deg
      - ff_hot
    * - Multiplier loop at n1 and n2
      - 45 deg
-     - 55.0 deg
+     - 58.3 deg
      - ff_hot
 
 The response at the five corners is shown below, and the stopband with
-the image bands of a 1 MS/s converter shaded after it. In run S6 the
+the image bands of a 1 MS/s converter shaded after it. In run S9 the
 least attenuation from 480 kHz to 10.02 MHz lay at 480 kHz, the lower
 edge of the sweep, at every corner.
 
@@ -359,7 +359,7 @@ The trim code is chosen for the process at 27 C and 3.3 V, nearest a
 20 kHz corner, and held over supply and temperature. The register
 resets to code 5, and the converter's firmware writes the code found at
 test. The corner at code 5 and at the trimmed code is given for every
-corner in the following table. Both come from ``ch`` in run S6, at the
+corner in the following table. Both come from ``ch`` in run S9, at the
 corner's own supply and temperature.
 
 .. list-table::
@@ -373,39 +373,39 @@ corner's own supply and temperature.
      - Corner after trim
      - Error after trim
    * - tt
-     - 5
-     - 19.56 kHz
-     - -2.2 %
-     - 19.55 kHz
-     - -2.3 %
+     - 4
+     - 19.44 kHz
+     - -2.8 %
+     - 20.51 kHz
+     - +2.5 %
    * - ss_cold
      - 1
-     - 16.16 kHz
-     - -19.2 %
-     - 20.53 kHz
-     - +2.7 %
+     - 16.13 kHz
+     - -19.3 %
+     - 20.48 kHz
+     - +2.4 %
    * - ss_hot
      - 1
-     - 15.23 kHz
-     - -23.9 %
-     - 19.32 kHz
-     - -3.4 %
+     - 15.16 kHz
+     - -24.2 %
+     - 19.24 kHz
+     - -3.8 %
    * - ff_cold
      - 10
-     - 25.98 kHz
-     - +29.9 %
-     - 20.46 kHz
-     - +2.3 %
+     - 25.83 kHz
+     - +29.2 %
+     - 20.35 kHz
+     - +1.7 %
    * - ff_hot
      - 10
-     - 24.47 kHz
-     - +22.3 %
-     - 19.29 kHz
-     - -3.6 %
+     - 24.29 kHz
+     - +21.5 %
+     - 19.15 kHz
+     - -4.3 %
 
 The error after trim stays within 10 % at every corner. At the held
-code the corner falls from cold to hot: from 20.53 to 19.32 kHz (-5.9 %)
-at ss and from 20.46 to 19.29 kHz (-5.7 %) at ff in run S6, each pair
+code the corner falls from cold to hot: from 20.48 to 19.24 kHz (-6.1 %)
+at ss and from 20.35 to 19.15 kHz (-5.9 %) at ff in run S9, each pair
 at one supply. The body of res_high_po has a positive first-order
 temperature coefficient in the kit's model (tc1 = 0.514e-3 per kelvin),
 so RF falls at cold and the corner rises there. That drift and half a
@@ -425,7 +425,7 @@ the complement of that code first.
 
    * - Item
      - Limit
-     - Result (run S6)
+     - Result (run S9)
    * - Testbench failures
      - 0
      - 0
@@ -448,9 +448,15 @@ the complement of that code first.
 The output noise density of the channel is shown below, and its
 integral from 10 Hz to 100 kHz is given in section 3. It is taken at
 out by ``.noise`` with the sampling switch open, because the PDK gives a
-fully-on switch negative thermal noise. In run S6 the stretch target of
-60 uV is met at ss_cold (50.4 uV) and ff_cold (58.5 uV), and missed at
-tt (61.2 uV), ss_hot (63.2 uV) and ff_hot (72.7 uV), where k is highest.
+fully-on switch negative thermal noise. In run S9 the stretch target of
+60 uV is met at every corner, from 38.1 uV (ss_cold) to 57.2 uV
+(ff_hot, where k is highest); the aim of 45 uV is met at ss_cold only
+(46.5 uV at tt). The left curve gives the density at every corner, the
+right one each part's at ff_hot: both multipliers give 93 % of the
+power in band there, the RF sections 2.2 %, the pole before ota_buf
+1.9 %, adc_drv 1.9 % and ota_buf 1.0 % (``ch``'s share figures in run
+S10). The split inside the multipliers, from the schematic, is in
+notes/cmult-noise-budget.md.
 
 .. image:: noise.png
 
@@ -460,7 +466,7 @@ The converter samples cs, so noise above 100 kHz folds into its record.
 the closed gate standing as four res_high_po units of its on-resistance
 measured in the same run. The SNR adds the quantisation noise of 12 bits
 over 1.0 V for a 0.5 V sine. Both are estimates, because ngspice has no
-periodic noise analysis. The figures of run S6 are listed in the
+periodic noise analysis. The figures of run S9 are listed in the
 following table beside the SNR of the model's sampled record at the
 same code (section 8).
 
@@ -476,43 +482,46 @@ same code (section 8).
      - Multipliers' share (%)
      - adc_drv's share (%)
    * - tt
-     - 5
-     - 133.1
-     - 67.41
-     - 67.24
-     - 67
-     - 24
+     - 4
+     - 121.8
+     - 68.00
+     - 67.63
+     - 60
+     - 28
    * - ss_cold
      - 1
-     - 114.5
-     - 68.40
-     - 68.35
-     - 64
-     - 26
+     - 105.2
+     - 68.92
+     - 69.02
+     - 57
+     - 31
    * - ss_hot
      - 1
-     - 136.4
-     - 67.25
-     - 67.10
-     - 68
-     - 22
+     - 124.7
+     - 67.85
+     - 67.44
+     - 61
+     - 27
    * - ff_cold
      - 10
-     - 126.4
-     - 67.76
-     - 67.51
-     - 65
-     - 26
+     - 116.5
+     - 68.29
+     - 68.07
+     - 59
+     - 30
    * - ff_hot
      - 10
-     - 154.4
-     - 66.37
-     - 66.20
-     - 70
-     - 21
+     - 141.7
+     - 66.98
+     - 66.38
+     - 64
+     - 26
 
-The multipliers give two thirds of the noise power on cs and adc_drv
-about a quarter. The stretch target of 70 dB is missed at every corner.
+The multipliers give 57 to 64 % of the noise power on cs and adc_drv
+26 to 31 %. The stretch target of 70 dB is missed at every corner after
+three recorded attempts: the parts outside the multipliers already give
+about 85 uV of the 86.8 uV that 70 dB allows
+(notes/cmult-noise-budget.md).
 
 6 Sampled performance
 =====================
@@ -528,7 +537,7 @@ are given in the following table.
    :header-rows: 1
    :widths: 46 14 10 10 10 10
 
-   * - Figure (model, run S6)
+   * - Figure (model, run S9)
      - Limit
      - Min
      - Typ
@@ -536,21 +545,21 @@ are given in the following table.
      - Unit
    * - SNR, 1 Vpp tone at 1.34 kHz, 8,192 samples
      - at least 70 (stretch)
-     - 66.2
-     - 67.2
-     - 68.4
+     - 66.4
+     - 67.6
+     - 69.0
      - dB
    * - Alias of a 0.5 V tone near 1 MHz
      -
-     - -59.0
-     - -55.2
-     - -51.7
+     - -57.3
+     - -53.2
+     - -49.4
      - dBFS
    * - Alias of a 0.5 V tone near 5 MHz
      -
-     - -96.3
-     - -87.4
-     - -77.0
+     - -95.3
+     - -86.7
+     - -76.4
      - dBFS
 
 .. image:: spectrum.png
@@ -559,8 +568,12 @@ Large tones above the band are run by ``ch_oob`` through the 200 Ohm
 source at the process's code: 0.5 V at 100 kHz, 250 kHz, 500 kHz,
 1 MHz, 2.01 MHz and 5 MHz, and at the frequency of the least attenuation
 that ``ch`` finds from 480 kHz to 10 MHz at the same corner (480 kHz at
-every corner in run S6). The DC shift at out is taken for every tone,
-and the tone left at out for the tones from 480 kHz up (section 3).
+every corner in run S9). The DC shift at out is taken for every tone,
+and the tone left at out for the tones from 480 kHz up (section 3). At
+two crossings of the ranges outside the five corners, at 3.0 V and
+85 C with ss devices and low passives or with ff devices, the 2.01 MHz
+tone leaves -37.6 and -28.4 mV of DC at out (run X8 of
+notes/crossings.md); the item is open in signoff/pending.
 
 The driver settles a 1 V step on the sampling capacitor as shown below
 (tt, both directions).
@@ -570,12 +583,14 @@ The driver settles a 1 V step on the sampling capacitor as shown below
 7 Area
 ======
 
-One multiplier is drawn by layout/cmult.tcl and measures 108.07 x
-172.72 um, 18,666 um2, in run S6. That is 0.47 of the 40,000 um2 of one
-80 pF MIM and misses the budget of 12,000 um2 (0.3 of the MIM). It holds
-11.96 pF of MIM, of which C1 is 8 pF. The whole channel is estimated
-from the schematics by ``layout/estimate.py --channel``, with both
-multipliers at their drawn size, as printed in run S6 and listed in the
+One multiplier is drawn by layout/cmult.tcl and measures 115.54 x
+172.96 um, 19,984 um2, in run S9. That is 0.50 of the 40,000 um2 of one
+80 pF MIM and misses the budget of 12,000 um2 (0.3 of the MIM) after
+eleven recorded arrangements (notes/cmult-area.md). It holds 11.97 pF
+of MIM, of which C1 is 8 pF, all stacked over the devices. The whole
+channel is estimated from the schematics by
+``layout/estimate.py --channel``, with both multipliers at their drawn
+size, as printed in run S9 and listed in the
 following table. Wiring between the blocks is not counted, and the
 sampler belongs to the converter.
 
@@ -587,7 +602,7 @@ sampler belongs to the converter.
      - Area (um2)
      - MIM (pF)
    * - Two multipliers, drawn
-     - 37,332
+     - 39,968
      - 23.9
    * - RF, eight res_high_po units
      - 732
@@ -608,8 +623,8 @@ sampler belongs to the converter.
      - 5,418
      - 0
    * - Channel
-     - 79,282
-     - 67.2
+     - 81,918
+     - 67.3
 
 Two 80 pF MIM capacitors alone would take 80,000 um2.
 
@@ -626,7 +641,7 @@ at its own corner, the conveyors' ports from the drawn multiplier,
 finds the trim code by the same search as ``ch``, and compares the
 model with the transistors (extracted multiplier) at the same code: the
 -3 dB corner, the attenuation at 1, 2 and 5 MHz, and the SNR on the
-sampling capacitor (section 5). The results of run S6 are listed in the
+sampling capacitor (section 5). The results of run S9 are listed in the
 following table.
 
 .. list-table::
@@ -642,53 +657,54 @@ following table.
      - .noise (uV)
      - Worst attenuation difference, 1 to 5 MHz (dB)
    * - tt
-     - 5
-     - 19.63
-     - 19.55
-     - 0.40
-     - 62.9
-     - 61.2
-     - 1.70
+     - 4
+     - 20.57
+     - 20.51
+     - 0.31
+     - 47.3
+     - 46.5
+     - 2.25
    * - ss_cold
      - 1
-     - 20.59
      - 20.53
-     - 0.28
-     - 51.6
-     - 50.4
-     - 2.36
+     - 20.48
+     - 0.23
+     - 38.7
+     - 38.1
+     - 3.63
    * - ss_hot
      - 1
-     - 19.38
-     - 19.32
-     - 0.30
-     - 65.0
-     - 63.2
-     - 3.17
+     - 19.29
+     - 19.24
+     - 0.24
+     - 48.4
+     - 47.6
+     - 3.64
    * - ff_cold
      - 10
-     - 20.55
-     - 20.46
-     - 0.43
-     - 60.0
-     - 58.5
-     - 1.32
+     - 20.42
+     - 20.35
+     - 0.39
+     - 47.1
+     - 46.2
+     - 2.28
    * - ff_hot
      - 10
-     - 19.37
-     - 19.29
-     - 0.44
-     - 74.7
-     - 72.7
-     - 1.47
+     - 19.22
+     - 19.15
+     - 0.40
+     - 58.2
+     - 57.2
+     - 1.86
 
-The model's corner agrees with the transistors' within 0.44 % at every
-corner, against the specification's 4 %, and its SNR within 0.25 dB of
+The model's corner agrees with the transistors' within 0.40 % at every
+corner, against the specification's 4 %, and its SNR within 0.60 dB of
 the transistors' estimate on the sampling capacitor. Its attenuation
 lies within 3 dB of the transistors' at 1, 2 and 5 MHz everywhere but
-at 5 MHz at ss_hot (3.17 dB), where the channel is 94 dB down and the
-first section's return current through the source resistance of vcm
-reaches the second section, which the model holds as ideal.
+at 5 MHz at ss_cold (3.63 dB) and ss_hot (3.64 dB), where the channel is
+90 to 93 dB down and the first section's return current through the
+source resistance of vcm reaches the second section, which the model
+holds as ideal.
 
 9 Unmet items
 =============
@@ -706,31 +722,37 @@ signoff/pending holds each with its reason.
      - Reason
    * - Drawn area of one multiplier
      - at most 12,000 um2
-     - 18,666 um2
-     - The devices alone take 10,877 um2. Four arrangements were
+     - 19,984 um2
+     - The devices alone take 10,645 um2. Eleven arrangements were
        drawn (notes/cmult-area.md).
-   * - Output noise, stretch
-     - at most 60 uV
-     - 72.7 uV at ff_hot
-     - A stretch row. The conveyors' noise at ff_hot, where k is
-       highest, sets it.
    * - Model SNR, stretch
      - at least 70 dB
-     - 66.2 dB at ff_hot
+     - 66.4 dB at ff_hot
      - Noise above the band folds into the record
        (notes/model-snr-wideband-noise.md).
    * - SNR on the sampling capacitor, stretch
      - at least 70 dB
-     - 66.4 dB at ff_hot
-     - The multipliers give 64 to 70 % of the noise power on cs.
+     - 67.0 dB at ff_hot
+     - The parts outside the multipliers nearly fill the budget; three
+       attempts are recorded (notes/cmult-noise-budget.md).
    * - Model attenuation against the transistors at 1, 2 and 5 MHz
      - at most 3 dB
-     - 3.17 dB at 5 MHz, ss_hot
+     - 3.64 dB at 5 MHz, ss_hot
      - The source resistance of vcm, shared by both sections, is not
        in the model. Three attempts are recorded
        (notes/model-stopband-and-cs-noise.md).
    * - Y port of xin below Rs/10 up to the crossover
      - 2 kOhm at 5 MHz
-     - 4.4 to 16 kOhm
+     - 9.2 to 22.0 kOhm
      - An architecture budget. The loop rows hold without it
        (notes/vcii-y-port-impedance.md).
+   * - DC shift from a 2.01 MHz tone at two crossings of the ranges
+     - at most 5 mV
+     - -37.6 and -28.4 mV
+     - At 3.0 V and 85 C, outside the five corners; three attempts are
+       recorded (notes/vcii-xout-gate-line-lead.md).
+   * - Margin of the drawn conveyors' Z loops to the boundary where
+       their return ratio has right-half-plane poles
+     - measured
+     - not measured
+     - Open (notes/vcii-z-loop-return-ratio.md).

@@ -15,7 +15,7 @@ The signal path is shown below. The multipliers return to vcm, so each synthesis
  iref ── bias_tree ── every block
 ```
 
-Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port carries twice the Y current (the X side of its class-AB mirror is twice as wide on half the degeneration) and drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (eight units of 12.5 kOhm, 100 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + 2R3/R2). R3 is 18 + 2·code units of 12.5 kOhm, so k = 2R3/R2 runs from 4.5 to 12.0 in steps of 0.5 over the trim code. The current gain of two halves the power of the noise that xin's X side and R3 put at N, which reaches n multiplied by k (notes/cmult-noise-budget.md). CN (0.54 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 2 pF branch damps n. One multiplier holds 11.96 pF of MIM.
+Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port carries twice the Y current (the X side of its class-AB mirror is twice as wide on half the degeneration) and drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (eight units of 12.5 kOhm, 100 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + 2R3/R2). R3 is 18 + 2·code units of 12.5 kOhm, so k = 2R3/R2 runs from 4.5 to 12.0 in steps of 0.5 over the trim code. The current gain of two halves the power of the noise that xin's X side and R3 put at N, which reaches n multiplied by k (notes/cmult-noise-budget.md). CN (0.61 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 1.9 pF branch damps n. One multiplier holds 11.97 pF of MIM.
 
 Above about 1 MHz the multiplier is no longer a capacitor. Its admittance turns inductive from about 0.7 to 3 MHz and falls to a few percent of that of 80 pF, so a 96 kOhm and 6 pF pole (276 kHz) between n1 and ota_buf holds the stopband where a 1 MS/s converter folds tones into the band (notes/ormcap-stopband-dip.md). Its capacitor adds to the load at n1 in band, so it is kept small, and the trim range is centred with it (notes/cmult-ratio-at-code-5.md).
 
@@ -66,7 +66,7 @@ The register has the ports in the following table.
 
 Two command benches judge it, and `make logic` runs both. logic_tb compiles the register with benches/logic_tb.sv in Icarus. The testbench writes every code and reads it back at the pins, checks that a code on the bus without the strobe is not taken, asserts reset in the middle of a write, and counts a failure for every change of the pins out of reset that does not fall in the time step of a rising edge of clk, so a register clocked on the falling edge fails. It prints `failures` and `unknown_outputs`, the count of x or z seen at the pins at any change or clock edge from the first assertion of reset. logic_flow runs the stock OpenROAD flow on sky130hd with the settings in rtl/flow/ to a routed block in a 60 x 60 um die, and times it with a 5 % derate at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners. It prints `violations`, the sum of the flow's counts of routing DRC, antenna, slew, capacitance, fanout, setup and hold violations, and `setup_slack_ns` and `hold_slack_ns`, each the worst of the two corners. A bench whose tool is missing, whose run stops or whose report lacks a figure exits non-zero and prints no figure.
 
-The benches printed the figures in the following table in run S6 (section 6).
+The benches printed the figures in the following table in run S9 (section 6).
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
@@ -76,9 +76,9 @@ The benches printed the figures in the following table in run S6 (section 6).
 | logic_setup | setup_slack_ns | at least 0 ns | 13.655 ns (slow) |
 | logic_hold | hold_slack_ns | at least 0 ns | 0.402 ns (fast) |
 
-Two planted faults guard the testbench. tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and tests/faults/trim_reg_falling_edge.patch clocks the register on the falling edge of clk. In run S6 logic_tb reported 6 and 22 failures on them.
+Two planted faults guard the testbench. tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and tests/faults/trim_reg_falling_edge.patch clocks the register on the falling edge of clk. In run S9 logic_tb reported 6 and 22 failures on them.
 
-In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The firmware's write is preceded by a write of the complement of the process's code, so that every bit changes. The bench fails unless the pins carry code 5 before the writes, the complement between them and the process's code at the end. In run S6 the channel settled 40.845 us after the ramp at tt, and 38.0 to 41.8 us over the five corners.
+In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The firmware's write is preceded by a write of the complement of the process's code, so that every bit changes. The bench fails unless the pins carry code 5 before the writes, the complement between them and the process's code at the end. In run S9 the channel settled 39.505 us after the ramp at tt, and 38.4 to 42.4 us over the five corners.
 
 ## 5 Model
 
@@ -121,94 +121,100 @@ The noise of each record is drawn with a fixed seed from the channel's density o
 
 ## 6 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S6 is the sign-off run of `.ci/run` on a clean clone of commit 84e0a4d with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,145 s, and every open item is listed in signoff/pending. Commits d54b0df and c1ffbe4 then simplified the model bench, the netlist reader of benches/blocks.py and logic_tb without changing what they measure. Run S7, the same run on a clean clone of c1ffbe4, ended with rc 0 after 952 s and gave every figure of S6 unchanged. Later commits changed only README.md and notes/. Run X4 is `make crossings` on commit 7c80ffb, recorded in notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S9 is the sign-off run of `.ci/run` on a clean clone of commit a5cae13 with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,102 s, and every open item is listed in signoff/pending. Run S8, the same on commit b6951c1, ended with rc 2, because the planted R2 fault no longer applied to the new netlist, and its THD at ss_cold (-55.08 dBc) led to xout's devices at L = 1.5 um (notes/vcii-xout-thd-length.md). Run S10, the same on commit 543a130, which changed only how ch groups the noise at out, ended with rc 0 after 748 s with every row figure of S9 unchanged; it is named below where its share figures are read. Runs N1 to N3 and M1 are the design runs of notes/cmult-noise-budget.md and notes/vcii-xout-gate-line-lead.md, and runs X5 to X8 the crossings of notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst value and its range over the five corners.
 
 | Row | Limit | Worst | Where | Range over the corners | Run |
 |---|---|---|---|---|---|
-| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.054 dB | tt |  | S6 |
-| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.083 dB | ss_hot | -0.083 to -0.024 dB | S6 |
-| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.29 kHz | ff_hot | 19.29 to 20.53 kHz | S6 |
-| DC gain | -0.3 to 0.3 dB | -0.085 dB | ff_hot | -0.085 to -0.058 dB | S6 |
-| Output noise, 10 Hz to 100 kHz | at most 100 uV | 72.7 uV | ff_hot | 50.4 to 72.7 uV | S6 |
-| Attenuation at 500 kHz | at least 40 dB | 46.1 dB | ff_cold | 46.1 to 50.4 dB | S6 |
-| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -65.4 dBc | ss_hot | -73.3 to -65.4 dBc | S6 |
-| Driver settling, 1 V step to 200 uV | at most 250 ns | 78.6 ns | ss_hot | 60.8 to 78.6 ns | S6 |
-| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt |  | S6 |
-| Phase margin, ota_buf | at least 45 deg | 85.2 deg | ff_hot | 85.2 to 109.7 deg | S6 |
-| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.1 deg | ff_cold | 62.1 to 66.3 deg | S6 |
-| Phase margin, conveyors' inner loops | at least 45 deg | 54.4 deg | ff_hot | 54.4 to 66.3 deg | S6 |
-| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 55.0 deg | ff_hot | 55.0 to 70.8 deg | S6 |
-| Start-up after a 10 us supply ramp, to 1 mV, register in d_cosim | at most 100 us | 41.8 us | ss_hot | 38.0 to 41.8 us | S6 |
-| Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 0.44 % | ff_hot | 0.28 to 0.44 % | S6 |
-| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.59 % | tt | | S6 |
-| Output noise, stretch | at most 60 uV | 72.7 uV (unmet) | ff_hot | 50.4 to 72.7 uV | S6 |
-| Model SNR, sampled 12-bit record, stretch | at least 70 dB | 66.2 dB (unmet) | ff_hot | 66.2 to 68.4 dB | S6 |
-| Attenuation at 1 MHz (own row) | at least 40 dB | 50.9 dB | ff_hot | 50.9 to 58.5 dB | S6 |
-| Attenuation at 5 MHz (own row) | at least 40 dB | 75.3 dB | ff_cold | 75.3 to 93.7 dB | S6 |
-| Least attenuation from 480 kHz to 10.02 MHz (own row, stopband) | at least 40 dB | 45.6 dB | ff_cold | 45.6 to 49.9 dB | S6 |
-| Least attenuation over the image bands k x 1 MHz +- 20 kHz, k = 1 to 10 (own row) | at least 40 dB | 50.9 dB | ff_hot | 50.9 to 58.2 dB | S6 |
-| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 7.66 | ff_hot | 7.66 to 9.60 | S6 |
-| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.0043 mV | ff_cold | 0.0021 to 0.0043 mV | S6 |
-| DC shift at out, 0.5 V tones (own row) | at most 5 mV | 1.99 mV | ss_hot | 1.44 to 1.99 mV | S6 |
-| Tone left at out, 0.5 V tones from 480 kHz up (own row) | at most 5 mV | 2.59 mV | ff_cold | 1.59 to 2.59 mV | S6 |
-| Model's -3 dB corner at the transistors' code (own row) | 18 to 22 kHz | 19.37 kHz | ff_hot | 19.37 to 20.59 kHz | S6 |
-| SNR on the sampling capacitor, .noise estimate, stretch (own row) | at least 70 dB | 66.4 dB (unmet) | ff_hot | 66.4 to 68.4 dB | S6 |
-| Model SNR against the transistors' on the sampling capacitor (own row) | at most 1 dB | 0.25 dB | ff_cold | 0.05 to 0.25 dB | S6 |
-| Model attenuation against the transistors' at 1, 2 and 5 MHz (own row) | at most 3 dB | 3.17 dB (unmet) | ss_hot | 1.32 to 3.17 dB | S6 |
+| 1 kHz tone gain at tt (func_tt) | -0.3 to 0.3 dB | -0.032 dB | tt |  | S9 |
+| 1 kHz tone gain (func) | -0.3 to 0.3 dB | -0.055 dB | ss_hot | -0.055 to -0.010 dB | S9 |
+| -3 dB corner after trim (f3db) | 18 to 22 kHz | 19.15 kHz | ff_hot | 19.15 to 20.51 kHz | S9 |
+| DC gain | -0.3 to 0.3 dB | -0.058 dB | ff_hot | -0.058 to -0.045 dB | S9 |
+| Output noise, 10 Hz to 100 kHz | at most 100 uV | 57.2 uV | ff_hot | 38.1 to 57.2 uV | S9 |
+| Attenuation at 500 kHz | at least 40 dB | 44.9 dB | ff_cold | 44.9 to 49.4 dB | S9 |
+| THD, 1 kHz, 800 mVpp, sampled | at most -55 dBc | -63.8 dBc | ff_cold | -76.0 to -63.8 dBc | S9 |
+| Driver settling, 1 V step to 200 uV | at most 250 ns | 79.4 ns | ss_hot | 61.7 to 79.4 ns | S9 |
+| Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt |  | S9 |
+| Phase margin, ota_buf | at least 45 deg | 85.2 deg | ff_hot | 85.2 to 109.7 deg | S9 |
+| Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.6 deg | ff_cold | 62.6 to 66.3 deg | S9 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 51.7 deg | ff_hot | 51.7 to 63.0 deg | S9 |
+| Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 58.3 deg | ff_hot | 58.3 to 75.2 deg | S9 |
+| Start-up after a 10 us supply ramp, to 1 mV, register in d_cosim | at most 100 us | 42.4 us | ss_hot | 38.4 to 42.4 us | S9 |
+| Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 0.40 % | ff_hot | 0.23 to 0.40 % | S9 |
+| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.58 % | tt | | S9 |
+| Output noise, stretch | at most 60 uV | 57.2 uV | ff_hot | 38.1 to 57.2 uV | S9 |
+| Model SNR, sampled 12-bit record, stretch | at least 70 dB | 66.4 dB (unmet) | ff_hot | 66.4 to 69.0 dB | S9 |
+| Attenuation at 1 MHz (own row) | at least 40 dB | 48.8 dB | ff_hot | 48.8 to 56.8 dB | S9 |
+| Attenuation at 5 MHz (own row) | at least 40 dB | 73.8 dB | ff_cold | 73.8 to 92.5 dB | S9 |
+| Least attenuation from 480 kHz to 10.02 MHz (own row, stopband) | at least 40 dB | 44.4 dB | ff_cold | 44.4 to 48.9 dB | S9 |
+| Least attenuation over the image bands k x 1 MHz +- 20 kHz, k = 1 to 10 (own row) | at least 40 dB | 48.8 dB | ff_hot | 48.8 to 56.6 dB | S9 |
+| Ceq / 8 pF at code 5 (own row) | 7.5 to 12.5 | 7.64 | ff_hot | 7.64 to 9.54 | S9 |
+| Sampler hold drift, driver 1 V away (own row) | at most 1 mV | 0.0043 mV | ff_cold | 0.0021 to 0.0043 mV | S9 |
+| DC shift at out, 0.5 V tones (own row) | at most 5 mV | 2.54 mV | ff_hot | 1.25 to 2.54 mV | S9 |
+| Tone left at out, 0.5 V tones from 480 kHz up (own row) | at most 5 mV | 3.00 mV | ff_cold | 1.76 to 3.00 mV | S9 |
+| Model's -3 dB corner at the transistors' code (own row) | 18 to 22 kHz | 19.22 kHz | ff_hot | 19.22 to 20.57 kHz | S9 |
+| SNR on the sampling capacitor, .noise estimate, stretch (own row) | at least 70 dB | 67.0 dB (unmet) | ff_hot | 67.0 to 68.9 dB | S9 |
+| Model SNR against the transistors' on the sampling capacitor (own row) | at most 1 dB | 0.60 dB | ff_hot | 0.10 to 0.60 dB | S9 |
+| Model attenuation against the transistors' at 1, 2 and 5 MHz (own row) | at most 3 dB | 3.64 dB (unmet) | ss_hot | 1.86 to 3.64 dB | S9 |
 
 The trim register's rows are given in section 4.
 
-ch_oob drives 0.5 V tones through the 200 Ohm source at 100 kHz, 250 kHz, 500 kHz, 1 MHz, 2.01 MHz and 5 MHz, and at the frequency of the least attenuation that ch's sweep finds from 480 kHz to 10 MHz at the same corner (480 kHz at every corner in run S6). The shift row takes every tone, the residual row the tones from 480 kHz up. ch reads the stopband on a sweep of 1,000 points a decade from 480 kHz to 10.02 MHz, and each image band on 41 points. In run S6 the least attenuation lay at 480 kHz, the sweep's lower edge, at every corner, and the least over the image bands in the 1 MHz band. The curves at the five corners are shown below, with the image bands shaded.
+ch_oob drives 0.5 V tones through the 200 Ohm source at 100 kHz, 250 kHz, 500 kHz, 1 MHz, 2.01 MHz and 5 MHz, and at the frequency of the least attenuation that ch's sweep finds from 480 kHz to 10 MHz at the same corner (480 kHz at every corner in run S9). The shift row takes every tone, the residual row the tones from 480 kHz up. ch reads the stopband on a sweep of 1,000 points a decade from 480 kHz to 10.02 MHz, and each image band on 41 points. In run S9 the least attenuation lay at 480 kHz, the sweep's lower edge, at every corner, and the least over the image bands in the 1 MHz band. At two crossings outside the five corners, with 3.0 V and 85 C, the 2.01 MHz tone leaves -37.6 and -28.4 mV (run X8, listed in signoff/pending). The curves at the five corners are shown below, with the image bands shaded.
 
 ![stopband](doc/stopband.png)
 
-ch_cs_noise takes the noise on the sampling capacitor while the sampler tracks, from `.noise` of the whole channel to 10 GHz, with the closed gate standing as four res_high_po units of its on-resistance measured in the same run, because the kit gives a fully-on g5v0d10v5 transistor negative thermal noise (notes/sampler-noise-nan.md). The SNR adds the quantisation noise of 12 bits over 1.0 V to it for a 0.5 V sine. Both are estimates, because ngspice has no periodic noise analysis. The figures of run S6 are listed in the following table beside the model's sampled record at the same code.
+The noise at out is shown below: its density at every corner, and at ff_hot each part's. Both multipliers give 88 to 93 % of its power in band over the corners, 93 % at ff_hot (ch's share figures in run S10), against 11.9 to 13.2 uV for a passive channel of 80 pF with the same buffers in run S4. Inside the multipliers xin's degeneration resistors and xout's pairs and mirrors lead; the split by device on the schematic, and the budget it was redesigned to, are in notes/cmult-noise-budget.md.
+
+![noise](doc/noise.png)
+
+ch_cs_noise takes the noise on the sampling capacitor while the sampler tracks, from `.noise` of the whole channel to 10 GHz, with the closed gate standing as four res_high_po units of its on-resistance measured in the same run, because the kit gives a fully-on g5v0d10v5 transistor negative thermal noise (notes/sampler-noise-nan.md). The SNR adds the quantisation noise of 12 bits over 1.0 V to it for a 0.5 V sine. Both are estimates, because ngspice has no periodic noise analysis. The figures of run S9 are listed in the following table beside the model's sampled record at the same code.
 
 | Corner | Code | Noise on cs | SNR on cs, transistors | SNR, model | Difference | Multipliers' share | adc_drv's share |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 133.1 uV | 67.41 dB | 67.24 dB | 0.17 dB | 67 % | 24 % |
-| ss_cold | 1 | 114.5 uV | 68.40 dB | 68.35 dB | 0.05 dB | 64 % | 26 % |
-| ss_hot | 1 | 136.4 uV | 67.25 dB | 67.10 dB | 0.14 dB | 68 % | 22 % |
-| ff_cold | 10 | 126.4 uV | 67.76 dB | 67.51 dB | 0.25 dB | 65 % | 26 % |
-| ff_hot | 10 | 154.4 uV | 66.37 dB | 66.20 dB | 0.17 dB | 70 % | 21 % |
+| tt | 4 | 121.8 uV | 68.00 dB | 67.63 dB | 0.37 dB | 60 % | 28 % |
+| ss_cold | 1 | 105.2 uV | 68.92 dB | 69.02 dB | 0.10 dB | 57 % | 31 % |
+| ss_hot | 1 | 124.7 uV | 67.85 dB | 67.44 dB | 0.40 dB | 61 % | 27 % |
+| ff_cold | 10 | 116.5 uV | 68.29 dB | 68.07 dB | 0.22 dB | 59 % | 30 % |
+| ff_hot | 10 | 141.7 uV | 66.98 dB | 66.38 dB | 0.60 dB | 64 % | 26 % |
 
-The model bench printed the figures in the following table in run S6. The corners, noise and SNR marked model come from the model, and those marked transistors from the channel with the extracted multiplier at the same code. The SNR and alias levels include an estimate of the sampled noise (section 5).
+The stretch rows of 70 dB are missed at every corner after three recorded attempts: the parts outside the multipliers (adc_drv, the RF sections, the pole, the gate and kT/C) already give about 85 uV of the 86.8 uV that 70 dB allows (notes/cmult-noise-budget.md).
+
+The model bench printed the figures in the following table in run S9. The corners, noise and SNR marked model come from the model, and those marked transistors from the channel with the extracted multiplier at the same code. The SNR and alias levels include an estimate of the sampled noise (section 5).
 
 | Corner | Code | Corner, model | Corner, transistors | Error | Noise, model | Noise, transistors | SNR, model | Alias at 1 MHz | Alias at 5 MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 19.63 kHz | 19.55 kHz | 0.40 % | 62.9 uV | 61.2 uV | 67.2 dB | -55.2 dBFS | -87.4 dBFS |
-| ss_cold | 1 | 20.59 kHz | 20.53 kHz | 0.28 % | 51.6 uV | 50.4 uV | 68.4 dB | -59.0 dBFS | -96.3 dBFS |
-| ss_hot | 1 | 19.38 kHz | 19.32 kHz | 0.30 % | 65.0 uV | 63.2 uV | 67.1 dB | -57.8 dBFS | -95.4 dBFS |
-| ff_cold | 10 | 20.55 kHz | 20.46 kHz | 0.43 % | 60.0 uV | 58.5 uV | 67.5 dB | -52.9 dBFS | -77.0 dBFS |
-| ff_hot | 10 | 19.37 kHz | 19.29 kHz | 0.44 % | 74.7 uV | 72.7 uV | 66.2 dB | -51.7 dBFS | -78.4 dBFS |
+| tt | 4 | 20.57 kHz | 20.51 kHz | 0.31 % | 47.3 uV | 46.5 uV | 67.6 dB | -53.2 dBFS | -86.7 dBFS |
+| ss_cold | 1 | 20.53 kHz | 20.48 kHz | 0.23 % | 38.7 uV | 38.1 uV | 69.0 dB | -57.3 dBFS | -94.0 dBFS |
+| ss_hot | 1 | 19.29 kHz | 19.24 kHz | 0.24 % | 48.4 uV | 47.6 uV | 67.4 dB | -56.0 dBFS | -95.3 dBFS |
+| ff_cold | 10 | 20.42 kHz | 20.35 kHz | 0.39 % | 47.1 uV | 46.2 uV | 68.1 dB | -50.7 dBFS | -76.4 dBFS |
+| ff_hot | 10 | 19.22 kHz | 19.15 kHz | 0.40 % | 58.2 uV | 57.2 uV | 66.4 dB | -49.4 dBFS | -77.6 dBFS |
 
-The model's attenuation at 1, 2 and 5 MHz is listed against the transistors' in the following table (run S6).
+The model's attenuation at 1, 2 and 5 MHz is listed against the transistors' in the following table (run S9).
 
 | Corner | 1 MHz, model | 1 MHz, transistors | 2 MHz, model | 2 MHz, transistors | 5 MHz, model | 5 MHz, transistors | Worst difference |
 |---|---|---|---|---|---|---|---|
-| tt | 55.0 dB | 54.5 dB | 60.6 dB | 59.5 dB | 87.1 dB | 85.4 dB | 1.70 dB |
-| ss_cold | 58.8 dB | 58.5 dB | 67.8 dB | 67.1 dB | 94.3 dB | 92.0 dB | 2.36 dB |
-| ss_hot | 57.6 dB | 57.2 dB | 66.4 dB | 65.2 dB | 96.9 dB | 93.7 dB | 3.17 dB |
-| ff_cold | 52.8 dB | 52.2 dB | 56.4 dB | 55.5 dB | 76.6 dB | 75.3 dB | 1.32 dB |
-| ff_hot | 51.5 dB | 50.9 dB | 53.1 dB | 51.6 dB | 78.5 dB | 77.7 dB | 1.47 dB |
+| tt | 53.0 dB | 52.7 dB | 59.8 dB | 58.5 dB | 86.4 dB | 84.2 dB | 2.25 dB |
+| ss_cold | 57.1 dB | 56.8 dB | 67.0 dB | 66.0 dB | 93.5 dB | 89.9 dB | 3.63 dB |
+| ss_hot | 55.9 dB | 55.5 dB | 65.7 dB | 63.9 dB | 96.2 dB | 92.5 dB | 3.64 dB |
+| ff_cold | 50.6 dB | 50.2 dB | 54.9 dB | 54.0 dB | 76.1 dB | 73.8 dB | 2.28 dB |
+| ff_hot | 49.3 dB | 48.8 dB | 51.9 dB | 50.0 dB | 77.8 dB | 77.2 dB | 1.86 dB |
 
-The model reads its corner 0.28 to 0.44 % above the transistors' and its noise at out 2.4 to 2.8 % above. Its attenuation lies within 3 dB of the transistors' everywhere but at 5 MHz at ss_hot, where the channel is 94 dB down and the first section's return current through the source resistance of vcm reaches the second section, which the model holds as ideal (notes/model-stopband-and-cs-noise.md). The trim search of run S6 chose code 5 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X4 every row held, with at least 46.6 degrees in every loop, at least 45.8 dB of stopband and the corner after trim between 18.72 and 20.61 kHz.
+The model reads its corner 0.23 to 0.40 % above the transistors' and its noise at out 1.6 to 1.8 % above. Its attenuation lies within 3 dB of the transistors' everywhere but at 5 MHz at ss_cold and ss_hot, where the channel is 90 to 93 dB down and the first section's return current through the source resistance of vcm reaches the second section, which the model holds as ideal (notes/model-stopband-and-cs-noise.md). The trim search of run S9 chose code 4 at tt, code 1 at ss and code 10 at ff. At the twelve crossings of run X7 every row held, with at least 49.1 degrees in every loop, at least 44.47 dB of stopband, the corner after trim between 19.10 and 21.23 kHz and at most 58.4 uV of noise at out.
 
 The drawn multiplier is judged by signoff/cmult.toml in the following table.
 
 | Item | Limit | Result | Run |
 |---|---|---|---|
-| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S6 |
-| LVS against cells/cmult.sp and the conveyors | match | match, 135 devices and 19 ports | S6 |
-| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 7.68 to 9.58 | S6 |
-| MIM in one multiplier | at most 12 pF | 11.96 pF | layout/estimate.py |
-| Drawn area of one multiplier | at most 12,000 um2 | 18,666 um2 (unmet) | S6 |
-| One R3 unit shorted in the drawing script | caught | caught by LVS | S6 |
-| xout built as a VCII+ in cells/cmult.sp, the drawing left as it was | caught | caught by LVS | S6 |
+| DRC, the PDK's KLayout deck and Magic's full rules | no error | no error | S9 |
+| LVS against cells/cmult.sp and the conveyors | match | match | S9 |
+| Ceq / 8 pF of the extracted cell at code 5 (tt, ss_hot, ff_cold) | 7.5 to 12.5 | 7.65 to 9.54 | S9 |
+| MIM in one multiplier | at most 12 pF | 11.97 pF | layout/estimate.py |
+| Drawn area of one multiplier | at most 12,000 um2 | 19,984 um2 (unmet) | S9 |
+| One R3 unit shorted in the drawing script | caught | caught by LVS | S9 |
+| xout built as a VCII+ in cells/cmult.sp, the drawing left as it was | caught | caught by LVS | S9 |
 
-The drawn multiplier (108.07 x 172.72 um) takes 0.47 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,877 um2, and notes/cmult-area.md records the four arrangements that were drawn.
+The drawn multiplier (115.54 x 172.96 um) takes 0.50 of the 40,000 um2 of one 80 pF MIM, against the budget of 0.3. The devices alone take 10,645 um2 by layout/estimate.py, and notes/cmult-area.md records the eleven arrangements that were drawn. Its layout is shown in section 3.
 
 ## 7 Usage
 

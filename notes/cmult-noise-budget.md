@@ -43,7 +43,7 @@ Every run below is `signoff sim --schematic` at the corners named, on the varian
 
 Two further levers of the budget failed on the large-tone row and are kept in notes of their own: MOS-triode degeneration in xin (notes/vcii-xin-triode-degeneration.md) and longer degeneration in xout (notes/vcii-xout-degeneration-peaks.md). E1's R2 of 100 kOhm first cost xout's Y loop its margin (notes/vcii-xout-y-loop-r2.md), and L = 3 um in xout cost the multiplier loop (notes/cmult-loop-xout-length.md).
 
-## 3. The cell now (commit 63e3aeb)
+## 3. The cell of commit 63e3aeb
 
 A current gain of two in xin is the lever that the budget lacked. With X at a times the Y current (X resistors R/a, X devices a times as wide) and R3 at R3/a, the Y side's noise reaches N unchanged, while the X side's and R3's reach it at 1/a of their power. For a fixed area of degeneration poly the xin power goes as (1 + 1/a)^2, so a = 2 gives 0.56 of a unity mirror's, and the cell has 855 um2 less poly in xin than before.
 
@@ -59,6 +59,20 @@ Run N2 is `signoff sim --schematic` of ch, ch_cs_noise, ch_oob, ch_startup, vcii
 
 At ff_hot the split at out is now xin 61 %, xout 23 %, R2/R3/Rs/damping 9 %, the rest 7 % (ch's share figures). ch_startup settles in 37.7 to 42.8 us. ch_oob's shifts are at most 1.95 mV in magnitude, at 100 and 250 kHz, as before the change, where most of the figure is the bench's own start. cmult_ratio on the schematic reads 7.27 at ff_hot, as the netlist of commit b70914c does (7.26 in the same bench); its row is judged on the drawn cell. xin's Y port reads 9.5 to 23.9 kOhm at 5 MHz in vcii_ports (it was 4.4 to 16 kOhm), and stays with its budget in signoff/pending.
 
-## 4. Still missed: the SNR on the sampling capacitor
+## 4. The cell as signed off
 
-The transistor SNR on cs is 66.6 to 68.6 dB against 70 dB after three attempts (E1, A2D and C1 above; the best, C1, 67.02 dB at ff_hot, was not kept). The budget of section 1 shows why: the parts outside the multipliers already fill it. The levers left are adc_drv's input stage (24.5 % of the power at ff_hot now), xin's Y amplifier (17.5 %) and xout's degeneration (10.2 %) above the band. The model's SNR reads the same folded noise (notes/model-snr-wideband-noise.md).
+The review of commit 63e3aeb and the runs after it changed three values (doc/design_review.rst, section 8): xin's PMOS degeneration at three quarters for headroom at 3.0 V (600 and 300 um), CN at 0.61 pF for the multiplier loop at a crossing, and xout's pairs and mirrors at L = 1.5 um for the THD at 3.0 V (notes/vcii-xout-gate-line-lead.md, notes/vcii-xout-thd-length.md). Run S9 (`.ci/run` on a clean clone of commit a5cae13) gives, with the drawn and extracted multiplier:
+
+| Corner | out (uV) | cs (uV) | SNR on cs (dB) | model SNR (dB) |
+|---|---|---|---|---|
+| tt | 46.5 | 121.8 | 68.00 | 67.63 |
+| ss_cold | 38.1 | 105.2 | 68.92 | 69.02 |
+| ss_hot | 47.6 | 124.7 | 67.85 | 67.44 |
+| ff_cold | 46.2 | 116.5 | 68.29 | 68.07 |
+| ff_hot | 57.2 | 141.7 | 66.98 | 66.38 |
+
+The 60 uV stretch row is met at every corner, and at every crossing of run X7 (at most 58.4 uV); the aim of 45 uV is met at ss_cold only. Both multipliers give 88 to 93 % of the power at out (ch's share figures in run S10) and 57 to 64 % on cs.
+
+## 5. Still missed: the SNR on the sampling capacitor
+
+The transistor SNR on cs is 66.98 to 68.92 dB against 70 dB in run S9, after three attempts (E1, A2D and C1 above, on the schematic; C1, 67.02 dB at ff_hot, was not kept). The budget of section 1 shows why: the parts outside the multipliers already fill it. The levers left are adc_drv's input stage (24.5 % of the power at ff_hot now), xin's Y amplifier (17.5 %) and xout's degeneration (10.2 %) above the band. The model's SNR reads the same folded noise (notes/model-snr-wideband-noise.md).

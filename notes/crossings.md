@@ -133,3 +133,4 @@ Run X7 is `make crossings` on commit a5cae13, the cell of run X5 with xout's pai
 | sf | 4 | 20.494 | 47.084 | 46.602 | 52.548 | 46.424 | 67.11 | 58.95 | 95.34 | 65.04 | 63.45 |
 | fs | 4 | 20.517 | 47.014 | 46.531 | 52.509 | 46.549 | 67.34 | 59.73 | 96.26 | 64.39 | 63.09 |
 
+Run X8 is `signoff sim benches/crossings.toml ch_oob` on the drawn cell of commit a5cae13 at the three crossings of run X6. With ss devices, low passives, 3.6 V and 85 C every shift was at most 4.21 mV in magnitude. At 3.0 V and 85 C the tone at 2.01 MHz left -37.6 mV with ss devices and low passives and -28.4 mV with ff devices and nominal passives, while the other tones stayed within 2.6 mV. The miss stays in signoff/pending (oob_crossing_2m01).

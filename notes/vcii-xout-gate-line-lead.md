@@ -29,4 +29,4 @@ The shift at 2.01 MHz is not monotonic in the lead resistor, so the kept point w
 
 The last line of the table passed every bench run on the schematic at the five corners (run N3: `signoff sim --schematic` of ch, ch_cs_noise, ch_oob, ch_startup, cmult_loop, vcii_loop and vcii_ports; noise at out 37.8 to 58.8 uV, cmult_loop 63.4 degrees or more, vcii_loop 59.3 degrees or more). On the drawn cell, vcii_loop then refused its Z loops at tt, ff_cold and ff_hot, because their return ratio acquired right-half-plane poles (notes/vcii-z-loop-return-ratio.md); without the lead resistor the same drawing gave 65.4 degrees for xout's Z loop at tt. The lead was taken out again.
 
-The cell keeps xin's PMOS degeneration at three quarters (600 and 300 um, the ratio of two kept), which removes the shifts of -5 to -8 mV at 100 to 500 kHz at ff_3v0_85, and xout's gate-line capacitors at 200 um2 each without a lead, with CN at 0.61 pF. The 2.01 MHz shift at 3.0 V and 85 C stays unmended: -55.8 mV on the schematic with these values at ss_low_3v0_85, and on the drawn cell -36.2 mV there and -30.5 mV at ff_3v0_85 (run X6 of notes/crossings.md), crossings outside the specification's five corners, where the drawn cell reads at most 2.55 mV in magnitude. It is listed in notes/crossings.md and in doc/design_review.rst (Q2). Three attempts are recorded in the table above (the gate-line capacitors smaller, behind a lead resistor, and CN larger); the next to try is a lead that holds xout's Y loop without loading the gate line at 2 MHz and that is checked on the drawn cell, or a lower R2 with a larger CN, which the MIM budget does not yet allow.
+The cell keeps xin's PMOS degeneration at three quarters (600 and 300 um, the ratio of two kept), which removes the shifts of -5 to -8 mV at 100 to 500 kHz at ff_3v0_85, and xout's gate-line capacitors at 200 um2 each without a lead, with CN at 0.61 pF. The 2.01 MHz shift at 3.0 V and 85 C stays unmended: -55.8 mV on the schematic with these values at ss_low_3v0_85, and on the drawn cell -37.6 mV there and -28.4 mV at ff_3v0_85 with xout at L = 1.5 um (run X8 of notes/crossings.md; -36.2 and -30.5 mV at L = 2 um in run X6), crossings outside the specification's five corners, where the drawn cell reads at most 2.55 mV in magnitude. It is listed in notes/crossings.md and in doc/design_review.rst (Q2). Three attempts are recorded in the table above (the gate-line capacitors smaller, behind a lead resistor, and CN larger); the next to try is a lead that holds xout's Y loop without loading the gate line at 2 MHz and that is checked on the drawn cell, or a lower R2 with a larger CN, which the MIM budget does not yet allow.
