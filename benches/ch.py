@@ -10,8 +10,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -69,12 +67,10 @@ def stopband(work, head, netlist, code, vccd, reference_db):
 
 
 # ---- noise shares at out -------------------------------------------
-# Each device's total is "onoise.PATH" (MOS) or "onoise_PATH" (resistors),
-# each of its generators the same with a suffix. The first pattern that
-# matches names the part; both multipliers count together. The drawn
-# multiplier's devices carry the extractor's flat names, so the
-# multipliers are one part here; the split inside them is in
-# notes/cmult-noise-budget.md, from the schematic.
+# The first pattern that a device matches names its part; both
+# multipliers count together. The drawn multiplier's devices carry the
+# extractor's flat names, so the multipliers are one part here; the
+# split inside them is in notes/cmult-noise-budget.md, from the schematic.
 PARTS = {
     "cmult":     r"xcore\.xcm[12]\.",
     "rf":        r"xcore\.xrf[12]_\d",
@@ -83,34 +79,17 @@ PARTS = {
     "adc_drv":   r"xcore\.xdrv\.",
     "bias_tree": r"xcore\.xbias\.",
 }
-GENERATOR = re.compile(r"(\.(rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|id|1overf|igs|igd|igb|corl)|_(thermal|1overf))$")
 # The holding sampler's fully-on well switches read as NaN in .noise
 # (notes/sampler-noise-nan.md); they are the only vectors that may be left out.
 DROPPABLE = re.compile(r"^onoise\.m\.xsamp\.")
-SHARE_TOLERANCE = 0.01
 
 
 def parts(plot, low_hz, high_hz):
-    """Power share of each part in the band, and the density of each part, from a .noise run with every device written."""
+    """Share and density of each part of the noise at out, after checking what the reader left out."""
     for name in plot.dropped:
         if not DROPPABLE.search(name.lower()):
             raise response.MeasureError(f"noise vector {name} is not finite")
-    freq = plot.scale.real
-    total = noise.integrated_rms(freq, plot["onoise_spectrum"].real, low_hz, high_hz) ** 2
-    power = {part: np.zeros(len(freq)) for part in (*PARTS, "other")}
-    for name in plot.names[1:]:
-        lowered = name.lower()
-        if lowered in ("onoise_spectrum", "inoise_spectrum") or GENERATOR.search(lowered):
-            continue
-        device = lowered.removeprefix("onoise.").removeprefix("onoise_")
-        part = next((part for part, pattern in PARTS.items() if re.search(pattern, device)), "other")
-        power[part] += plot[name].real ** 2
-    density = {part: np.sqrt(value) for part, value in power.items()}
-    shares = {part: noise.integrated_rms(freq, value, low_hz, high_hz) ** 2 / total
-              for part, value in density.items() if np.any(value > 0)}
-    if abs(sum(shares.values()) - 1) > SHARE_TOLERANCE:
-        raise response.MeasureError(f"noise parts add up to {sum(shares.values()):.4f} of the total")
-    return shares, density
+    return noise.parts(plot, PARTS, low_hz, high_hz)
 
 
 def measure(work, head, netlist, code, vccd):

@@ -42,8 +42,6 @@ CAL_CURRENT = 100e-6
 SHORTEST = 2.0
 
 # ---- contributors --------------------------------------------------
-# ngspice names each device's total "onoise.PATH" (MOS) or "onoise_PATH"
-# (resistors, sources), and each of its generators with a suffix.
 GROUPS = {
     "cmult":   r"xcore\.xcm[12]\.",
     "ota_buf": r"xcore\.xbuf\.",
@@ -51,7 +49,6 @@ GROUPS = {
     "rf":      r"xcore\.xrf[12]_\d",
     "gate":    r"^r\.xron\d",
 }
-GENERATOR = re.compile(r"(\.(rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|id|1overf|igs|igd|igb|corl)|_(thermal|1overf))$")
 
 TRACKING = "vsamp sampsrc 0 {vdd}\nrsamp sampsrc samp 50"
 
@@ -106,18 +103,8 @@ def on_resistance(work, head, netlist, code, vccd):
 def shares(plot):
     """Part of the power at cs, over the whole sweep, of each group of devices."""
     freq = plot.scale.real
-    total = noise.integrated_rms(freq, plot["onoise_spectrum"].real, freq[0], freq[-1]) ** 2
-    power = dict.fromkeys(GROUPS, 0.0)
-    for name in plot.names[1:]:
-        lowered = name.lower()
-        if lowered in ("onoise_spectrum", "inoise_spectrum") or GENERATOR.search(lowered):
-            continue
-        device = lowered.removeprefix("onoise.").removeprefix("onoise_")
-        for group, pattern in GROUPS.items():
-            if re.search(pattern, device):
-                power[group] += noise.integrated_rms(freq, plot[name].real, freq[0], freq[-1]) ** 2
-                break
-    return {group: part / total for group, part in power.items()}
+    found, _ = noise.parts(plot, GROUPS, freq[0], freq[-1])
+    return {group: found[group] for group in GROUPS}
 
 
 def measure(work, head, netlist, code, vccd):

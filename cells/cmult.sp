@@ -44,8 +44,8 @@ xr2_8 r2_7 yout vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 * R3 = 18 + 2 code units, so k = 2 R3/R2 = 4.5 to 12.0 in steps of 0.5.
 * The fixed part keeps Ceq at code 5 above 7.5 C1 at ff, and is centred
 * on the channel with the 6 pF pole before ota_buf, which adds to the
-* load at n1 in band: the trim search picks code 1 at ss, 5 at tt and
-* 10 at ff.
+* load at n1 in band: the trim search picks code 1 at ss, 4 at tt and
+* 10 at ff on the drawn cell (run S9).
 xr3_01 nn    r3_01 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_02 r3_01 r3_02 vssa sky130_fd_pr__res_high_po_0p35 l=11.6
 xr3_03 r3_02 r3_03 vssa sky130_fd_pr__res_high_po_0p35 l=11.6

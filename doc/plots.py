@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ch  # noqa: E402
 from meas import raw  # noqa: E402
+from meas.noise import integrated_rms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 STYLE = {"tt": "k-", "ss_cold": "b--", "ss_hot": "b-", "ff_cold": "r--", "ff_hot": "r-"}
@@ -118,7 +119,7 @@ def noise(run, title):
     for corner, plot in plots.items():
         freq = plot.scale.real
         total.loglog(freq, plot["onoise_spectrum"].real * 1e9, STYLE[corner], label=corner)
-        rms[corner] = ch.noise.integrated_rms(freq, plot["onoise_spectrum"].real, 10, 100e3)
+        rms[corner] = integrated_rms(freq, plot["onoise_spectrum"].real, 10, 100e3)
     worst = max(rms, key=rms.get)
     _, density = ch.parts(plots[worst], 10, 100e3)
     freq = plots[worst].scale.real

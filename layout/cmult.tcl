@@ -17,7 +17,7 @@ snap internal
 # Rules, in internal units
 # ================================================================
 set finger_max  10.0    ;# um of MOS width per finger
-set res_finger  25.0 ;# most um of poly per resistor finger
+set res_finger  25.0    ;# most um of poly per resistor finger
 set gap         100     ;# device to device
 set gap_nwell   300     ;# n-well to another device
 set gap_wells   480     ;# n-wells on different nets
@@ -189,7 +189,7 @@ bank array $unit_l [concat {{vssa vssa}} $left $right {{vssa vssa}}] [concat {*}
 # xin's degeneration resistors set its current gain by their ratio, so
 # each polarity's Y and X resistors share one bank of equal fingers,
 # each split into parts of an even finger count in the order listed
-# (Y X Y Y X Y, or Y X Y for the PMOS side's 36 and 18 fingers: both
+# (Y X Y Y X Y for the NMOS side, Y X Y for the PMOS side: both
 # centroids at the bank's middle), with a dummy at each end.
 set matched {
     xin_xrp {xin_xrpy xin_xrpx xin_xrpy}

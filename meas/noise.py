@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------
 # meas/noise.py  integrated noise from a .noise density
 # ----------------------------------------------------------------
+import re
+
 import numpy as np
 
 from .response import MeasureError, finite
@@ -46,3 +48,34 @@ def sweep_rms(freq, density, tail_limit=TAIL_LIMIT):
         raise MeasureError(f"density has not rolled off by {freq[-1]:.4g} Hz: "
                            f"{tail / max(rms ** 2, 1e-300):.3g} of the power would lie beyond the sweep")
     return rms
+
+
+# ---- shares of a .noise run with every device written ---------------
+# ngspice names each device's total "onoise.PATH" (MOS) or "onoise_PATH"
+# (resistors, sources), and each of its generators the same with a suffix.
+GENERATOR = re.compile(r"(\.(rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|id|1overf|igs|igd|igb|corl)|_(thermal|1overf))$")
+PARTS_TOLERANCE = 0.01
+
+
+def parts(plot, groups, low_hz, high_hz):
+    """Power share of each group of devices from low_hz to high_hz, and each group's density.
+
+    plot holds onoise_spectrum and every device's total; a device goes to
+    the first group whose pattern it matches, or to "other". The shares
+    must add up to the total within PARTS_TOLERANCE."""
+    freq = plot.scale.real
+    total = integrated_rms(freq, plot["onoise_spectrum"].real, low_hz, high_hz) ** 2
+    power = {group: np.zeros(len(freq)) for group in (*groups, "other")}
+    for name in plot.names[1:]:
+        lowered = name.lower()
+        if lowered in ("onoise_spectrum", "inoise_spectrum") or GENERATOR.search(lowered):
+            continue
+        device = lowered.removeprefix("onoise.").removeprefix("onoise_")
+        group = next((group for group, pattern in groups.items() if re.search(pattern, device)), "other")
+        power[group] += plot[name].real ** 2
+    density = {group: np.sqrt(value) for group, value in power.items()}
+    shares = {group: (integrated_rms(freq, value, low_hz, high_hz) ** 2 / total if np.any(value > 0) else 0.0)
+              for group, value in density.items()}
+    if abs(sum(shares.values()) - 1) > PARTS_TOLERANCE:
+        raise MeasureError(f"noise parts add up to {sum(shares.values()):.4f} of the total")
+    return shares, density

@@ -84,3 +84,39 @@ def test_whole_sweep_with_nan_fails():
     density[-3] = np.nan
     with pytest.raises(noise.MeasureError):
         noise.sweep_rms(freq, density)
+
+
+class FakePlot:
+    """A .noise plot with every device written, as meas.raw gives it."""
+    def __init__(self, freq, vectors):
+        self.names = ["frequency", *vectors]
+        self.scale = np.asarray(freq, dtype=complex)
+        self.vectors = {name.lower(): np.asarray(value, dtype=complex) for name, value in vectors.items()}
+
+    def __getitem__(self, key):
+        return self.vectors[key.lower()]
+
+
+def two_devices(total_scale=1.0):
+    a = np.full_like(FREQ, 30e-9)
+    b = np.full_like(FREQ, 40e-9)
+    return FakePlot(FREQ, {
+        "onoise_spectrum": total_scale * np.sqrt(a ** 2 + b ** 2),
+        "onoise.m.xcore.xcm1.x3.msky130_fd_pr__nfet_g5v0d10v5": a,
+        "onoise.m.xcore.xcm1.x3.msky130_fd_pr__nfet_g5v0d10v5.id": a,
+        "onoise_r.xcore.xrf1_1.x0.rbody": b,
+        "onoise_r.xcore.xrf1_1.x0.rbody_thermal": b,
+    })
+
+
+def test_parts_of_two_devices():
+    shares, density = noise.parts(two_devices(), {"cmult": r"xcore\.xcm[12]\.", "rf": r"xcore\.xrf"}, 10, 100e3)
+    assert shares["cmult"] == pytest.approx(0.36, rel=1e-3)
+    assert shares["rf"] == pytest.approx(0.64, rel=1e-3)
+    assert shares["other"] == 0.0
+    assert density["cmult"][0] == pytest.approx(30e-9)
+
+
+def test_parts_that_miss_the_total_fail():
+    with pytest.raises(noise.MeasureError):
+        noise.parts(two_devices(total_scale=1.1), {"cmult": r"xcore\.xcm[12]\."}, 10, 100e3)
