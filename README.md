@@ -15,7 +15,7 @@ The signal path is shown below. The multipliers return to vcm, so each synthesis
  iref ── bias_tree ── every block
 ```
 
-Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port carries twice the Y current (the X side of its class-AB mirror is twice as wide on half the degeneration) and drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (eight units of 12.5 kOhm, 100 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + 2R3/R2). R3 is 18 + 2·code units of 12.5 kOhm, so k = 2R3/R2 runs from 4.5 to 12.0 in steps of 0.5 over the trim code. The current gain of two halves the power of the noise that xin's X side and R3 put at N, which reaches n multiplied by k (notes/cmult-noise-budget.md). CN (0.61 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 1.9 pF branch damps n. One multiplier holds 11.97 pF of MIM.
+Inside each multiplier, C1 (8 pF) runs from n through Rs (20 kOhm) to the Y port of the input conveyor xin (vcii_p). Its X port carries twice the Y current (the X side of its class-AB mirror is twice as wide on half the degeneration) and drives node N, which holds R3 and CN to vcm. xin's Z buffer copies N onto R2 (eight units of 12.5 kOhm, 100 kOhm), which feeds the Y port of the output conveyor xout (vcii_m), whose X port is n. The admittance at n is sC1(1 + 2R3/R2). R3 is 18 + 2·code units of 12.5 kOhm, so k = 2R3/R2 runs from 4.5 to 12.0 in steps of 0.5 over the trim code. The current gain of two halves the power of the noise that xin's X side and R3 put at N, which reaches n multiplied by k (notes/cmult-noise-budget.md). CN (0.61 pF with a 70 kOhm lead resistor) sets the dominant pole at N, and a 10 kOhm and 1.9 pF branch damps n. One multiplier holds 11.97 pF of MIM (layout/estimate.py).
 
 Above about 1 MHz the multiplier is no longer a capacitor. Its admittance turns inductive from about 0.7 to 3 MHz and falls to a few percent of that of 80 pF, so a 96 kOhm and 6 pF pole (276 kHz) between n1 and ota_buf holds the stopband where a 1 MS/s converter folds tones into the band (notes/ormcap-stopband-dip.md). Its capacitor adds to the load at n1 in band, so it is kept small, and the trim range is centred with it (notes/cmult-ratio-at-code-5.md).
 
