@@ -121,7 +121,7 @@ The noise of each record is drawn with a fixed seed from the channel's density o
 
 ## 6 Results
 
-Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S9 is the sign-off run of `.ci/run` on a clean clone of commit a5cae13 with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,102 s, and every open item is listed in signoff/pending. Run S8, the same on commit b6951c1, ended with rc 2, because the planted R2 fault no longer applied to the new netlist, and its THD at ss_cold (-55.08 dBc) led to xout's devices at L = 1.5 um (notes/vcii-xout-thd-length.md). Run S10, the same on commit 543a130, which changed only how ch groups the noise at out, ended with rc 0 after 748 s with every row figure of S9 unchanged; it is named below where its share figures are read. Runs N1 to N3 and M1 are the design runs of notes/cmult-noise-budget.md and notes/vcii-xout-gate-line-lead.md, and runs X5 to X8 the crossings of notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
+Every channel figure below comes from the whole channel with the extracted multiplier (capacitance-only extraction of the drawn cell) and the other blocks from their schematics with estimated wire loads. The model's figures come from the model (section 5). Run S9 is the sign-off run of `.ci/run` on a clean clone of commit a5cae13 with an empty HOME (`signoff run` of signoff/cmult.toml and signoff/ormcap.toml, five corners). It ended with rc 0 after 1,102 s, and every open item is listed in signoff/pending. Run S8, the same on commit b6951c1, ended with rc 2, because the planted R2 fault no longer applied to the new netlist, and its THD at ss_cold (-55.08 dBc) led to xout's devices at L = 1.5 um (notes/vcii-xout-thd-length.md). Run S10, the same on commit 543a130, which changed only how ch groups the noise at out, ended with rc 0 after 748 s with every row figure of S9 unchanged; it is named below where its share figures are read. Run S11, the same on commit 8ef4efb, which put the grouping of noise shares for ch and ch_cs_noise into one function, ended with rc 0 after 721 s with every row figure of S9 unchanged and the rounded shares quoted here unchanged. Runs N1 to N3 and M1 are the design runs of notes/cmult-noise-budget.md and notes/vcii-xout-gate-line-lead.md, and runs X5 to X8 the crossings of notes/crossings.md. The datasheet (doc/datasheet.rst) gives the same figures by corner, with the trim and the curves.
 
 The rows of the specification and the project's own rows are listed in the following table, each with its worst value and its range over the five corners.
 
