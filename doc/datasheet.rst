@@ -284,7 +284,8 @@ process.
      - 3.00
      - mV
      - extracted
-   * - Start-up after a 10 us supply ramp, to 1 mV
+   * - Start-up after a 10 us supply ramp, to 1 mV, with in held at
+       1.7 V
      - at most 100
      - 38.4
      - 39.5
@@ -305,7 +306,9 @@ process.
      - 9.54
      -
      - extracted
-   * - Spread of Ceq / C1, 20 mismatch samples at tt
+   * - Spread of Ceq / C1, 20 mismatch samples at tt, one multiplier
+       biased by ideal 5 uA sources (the bias tree's mismatch not
+       included)
      - at most 1
      -
      - 0.58
@@ -334,7 +337,9 @@ loops at the process's code and at codes 0 and 15.
      - 45 deg
      - 62.6 deg
      - ff_cold
-   * - Y and Z loops of both conveyors in both multipliers
+   * - Y and Z loops of both conveyors in both multipliers (xin's Z
+       loops read with a pair of right-half-plane poles in their return
+       ratio at tt, ff_cold and ff_hot, section 9)
      - 45 deg
      - 51.7 deg
      - ff_hot
@@ -751,8 +756,11 @@ signoff/pending holds each with its reason.
      - -37.6 and -28.4 mV
      - At 3.0 V and 85 C, outside the five corners; three attempts are
        recorded (notes/vcii-xout-gate-line-lead.md).
-   * - Margin of the drawn conveyors' Z loops to the boundary where
-       their return ratio has right-half-plane poles
-     - measured
-     - not measured
-     - Open (notes/vcii-z-loop-return-ratio.md).
+   * - Return ratio of the drawn conveyors' Z loops without
+       right-half-plane poles
+     - no such pole
+     - a pair in xin's Z loop at tt, ff_cold and ff_hot
+     - Broken as vcii_loop breaks it, with the multiplier loop closed
+       at DC, xin's return ratio has the pair, which the start-phase
+       check does not catch. The boundary is crossed
+       (notes/vcii-z-loop-return-ratio.md).

@@ -78,7 +78,7 @@ The benches printed the figures in the following table in run S9 (section 6).
 
 Two planted faults guard the testbench. tests/faults/trim_reg_reset_code_reversed.patch types the typical code with its bits reversed (4'b1010), and tests/faults/trim_reg_falling_edge.patch clocks the register on the falling edge of clk. In run S9 logic_tb reported 6 and 22 failures on them.
 
-In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The firmware's write is preceded by a write of the complement of the process's code, so that every bit changes. The bench fails unless the pins carry code 5 before the writes, the complement between them and the process's code at the end. In run S9 the channel settled 39.505 us after the ramp at tt, and 38.4 to 42.4 us over the five corners.
+In the start-up bench (ch_startup) the register itself drives the trim pins. It runs in Icarus through ngspice's d_cosim, wrapped by benches/trim_cosim.sv in one input and one output vector, and XSPICE bridges at 0 / vccd feed the pins through the same 1 kOhm resistors as before. The register is in reset from the start, so the channel powers up on code 5, and the process's code is written at 15 us, 5 us after the end of the supply ramp. The firmware's write is preceded by a write of the complement of the process's code, so that every bit changes. The bench fails unless the pins carry code 5 before the writes, the complement between them and the process's code at the end. The input is held at 1.7 V through the 200 Ohm source. In run S9 the channel settled 39.505 us after the ramp at tt, and 38.4 to 42.4 us over the five corners.
 
 ## 5 Model
 
@@ -138,11 +138,11 @@ The rows of the specification and the project's own rows are listed in the follo
 | Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt |  | S9 |
 | Phase margin, ota_buf | at least 45 deg | 85.2 deg | ff_hot | 85.2 to 109.7 deg | S9 |
 | Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.6 deg | ff_cold | 62.6 to 66.3 deg | S9 |
-| Phase margin, conveyors' inner loops | at least 45 deg | 51.7 deg | ff_hot | 51.7 to 63.0 deg | S9 |
+| Phase margin, conveyors' inner loops (xin's Z loops read with a pair of right-half-plane poles in their return ratio at tt, ff_cold and ff_hot, signoff/pending row vcii_z_loop_boundary) | at least 45 deg | 51.7 deg | ff_hot | 51.7 to 63.0 deg | S9 |
 | Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 58.3 deg | ff_hot | 58.3 to 75.2 deg | S9 |
-| Start-up after a 10 us supply ramp, to 1 mV, register in d_cosim | at most 100 us | 42.4 us | ss_hot | 38.4 to 42.4 us | S9 |
+| Start-up after a 10 us supply ramp, to 1 mV, in held at 1.7 V, register in d_cosim | at most 100 us | 42.4 us | ss_hot | 38.4 to 42.4 us | S9 |
 | Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 0.40 % | ff_hot | 0.23 to 0.40 % | S9 |
-| Ratio spread, 20 seeds (sigma/mean) | at most 1 % | 0.58 % | tt | | S9 |
+| Ratio spread, 20 seeds, one multiplier biased by ideal 5 uA sources, the bias tree's mismatch not included (sigma/mean) | at most 1 % | 0.58 % | tt | | S9 |
 | Output noise, stretch | at most 60 uV | 57.2 uV | ff_hot | 38.1 to 57.2 uV | S9 |
 | Model SNR, sampled 12-bit record, stretch | at least 70 dB | 66.4 dB (unmet) | ff_hot | 66.4 to 69.0 dB | S9 |
 | Attenuation at 1 MHz (own row) | at least 40 dB | 48.8 dB | ff_hot | 48.8 to 56.8 dB | S9 |
