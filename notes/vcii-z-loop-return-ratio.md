@@ -12,6 +12,6 @@ A sweep of xin's Z loop from 1 Hz at ff_cold shows the return ratio flat at 2,26
 
 The drawing uses fingers of 25 um again (20,337 um2 against 18,607 um2 with 16.67 um fingers), and vcii_loop then passes every Z loop at the five corners on the drawn cell, with 51.6 to 62.5 degrees in run M1 (`signoff sim` of vcii_loop, cmult_loop and ch on the drawn cell at the five corners, commit beb2ae3).
 
-That pass does not put the drawing on the safe side of the boundary. Broken in the whole channel as vcii_loop breaks it, with the multiplier loop closed at DC through the probe's 1 GH inductor (benches/channel_probed.inc), xin's Z-loop return ratio on the drawn cell still has a pair of right-half-plane poles at tt, ff_cold and ff_hot. vcii_loop's sweep starts at 10 kHz, where the phase lies within the 135 degrees that meas.response.phase_margins accepts, so the start check passes it. The pair shows above 100 kHz, where the phase rises instead of falling, and nothing counts the encirclements of 1 + T. The margins that vcii_loop reports for xin's Z loops at those corners are Bode readings of a return ratio with right-half-plane poles, which judge nothing. The boundary is crossed, and the item fails. xout's Z loop at ff_cold has no such pair.
+That pass does not put the drawing on the safe side of the boundary. Broken in the whole channel as vcii_loop breaks it, with the multiplier loop closed at DC through the probe's 1 GH inductor (benches/channel_probed.inc), xin's Z-loop return ratio on the drawn cell still has a pair of right-half-plane poles at tt, ff_cold and ff_hot. The pair was seen on a sweep of the return ratio from 0.01 Hz to 1 GHz outside the project's benches. vcii_loop's sweep starts at 10 kHz, where the phase lies within the 135 degrees that meas.response.phase_margins accepts, so the start check passes it. Above 100 kHz the phase of T rises instead of falling, and nothing counts the encirclements of 1 + T. The margins that vcii_loop reports for xin's Z loops at those corners are Bode readings of a return ratio with right-half-plane poles, which judge nothing. The boundary is crossed, and the item fails. xout's Z loop at ff_cold has no such pair.
 
-A break that holds the multiplier loop open at every frequency of the sweep, or a Nyquist count of the return ratio's encirclements over a sweep that starts below the frequency where the inductor closes the multiplier loop, would judge these loops. Neither is in the project yet.
+A Nyquist count of the return ratio's encirclements over the whole contour would judge these loops. It is not in the project yet.
