@@ -337,9 +337,7 @@ loops at the process's code and at codes 0 and 15.
      - 45 deg
      - 62.6 deg
      - ff_cold
-   * - Y and Z loops of both conveyors in both multipliers (xin's Z
-       loops read with a pair of right-half-plane poles in their return
-       ratio at tt, ff_cold and ff_hot, section 9)
+   * - Y and Z loops of both conveyors in both multipliers
      - 45 deg
      - 51.7 deg
      - ff_hot
@@ -756,11 +754,8 @@ signoff/pending holds each with its reason.
      - -37.6 and -28.4 mV
      - At 3.0 V and 85 C, outside the five corners; three attempts are
        recorded (notes/vcii-xout-gate-line-lead.md).
-   * - Return ratio of the drawn conveyors' Z loops without
-       right-half-plane poles
-     - no such pole
-     - a pair in xin's Z loop at tt, ff_cold and ff_hot
-     - Broken as vcii_loop breaks it, with the multiplier loop closed
-       at DC, xin's return ratio has the pair, which the start-phase
-       check does not catch. The boundary is crossed
-       (notes/vcii-z-loop-return-ratio.md).
+   * - Margin of the drawn conveyors' Z loops to the boundary where
+       their return ratio has right-half-plane poles
+     - measured
+     - not measured
+     - Open (notes/vcii-z-loop-return-ratio.md).

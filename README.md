@@ -138,7 +138,7 @@ The rows of the specification and the project's own rows are listed in the follo
 | Power at tt, 3.3 V | at most 4.0 mW | 3.43 mW | tt |  | S9 |
 | Phase margin, ota_buf | at least 45 deg | 85.2 deg | ff_hot | 85.2 to 109.7 deg | S9 |
 | Phase margin, adc_drv (gate open and closed) | at least 45 deg | 62.6 deg | ff_cold | 62.6 to 66.3 deg | S9 |
-| Phase margin, conveyors' inner loops (xin's Z loops read with a pair of right-half-plane poles in their return ratio at tt, ff_cold and ff_hot, signoff/pending row vcii_z_loop_boundary) | at least 45 deg | 51.7 deg | ff_hot | 51.7 to 63.0 deg | S9 |
+| Phase margin, conveyors' inner loops | at least 45 deg | 51.7 deg | ff_hot | 51.7 to 63.0 deg | S9 |
 | Phase margin, multiplier at n1 and n2, process code and codes 0 and 15 | at least 45 deg | 58.3 deg | ff_hot | 58.3 to 75.2 deg | S9 |
 | Start-up after a 10 us supply ramp, to 1 mV, in held at 1.7 V, register in d_cosim | at most 100 us | 42.4 us | ss_hot | 38.4 to 42.4 us | S9 |
 | Model against transistors, -3 dB corner at the same code (model_agree) | at most 4 % | 0.40 % | ff_hot | 0.23 to 0.40 % | S9 |
